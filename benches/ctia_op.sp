@@ -1,0 +1,94 @@
+Nyalux CTIA operating point, transconductance and gain
+* ============================================================
+* ctia_op.sp  CTIA bias currents, gm, power and DC gain
+* ============================================================
+
+* bias lines on their own supply, four reference diodes from 40 nA
+VDB  VDDB 0 {vdd}
+IBP  VBP 0 40n
+XBP  VBP VBP VDDB VDDB sg13_hv_pmos w=1u l=8u
+ICP  VCP 0 40n
+XCP  VCP VCP VDDB VDDB sg13_hv_pmos w=1u l=32u
+IBN  VDDB VBN 40n
+XBN  VBN VBN 0 0 sg13_hv_nmos w=1u l=8u
+ICN  VDDB VCN 40n
+XCN  VCN VCN 0 0 sg13_hv_nmos w=1u l=32u
+
+* reference and controls: integrating, reset released
+VRS  VRST 0 0.6
+RRST RSTh 0    10k
+RINT INTh 0    10k
+VHR  HIRh 0 {vdd}
+VBO  BOOST0 0 {boost*vdd}
+RBO  BOOST0 BOOSTh 10k
+.param boost = 0
+
+* output held at VMID, for gm and currents
+VDH  VDDH 0 {vdd}
+VINH SH VRST 0
+VOH  VOUTH 0 1.6
+XH   VDDH 0 SH DETH VOUTH VRST CXH VBP VCP VCN VBN RSTh INTh HIRh BOOSTh ctia
+
+* output free with the CDS load, for DC gain
+VDG  VDDG 0 {vdd}
+VING SG VRST 0
+XG   VDDG 0 SG DETG VOUTG VRST CXG VBP VCP VCN VBN RSTh INTh HIRh BOOSTh ctia
+CLG  VOUTG 0 100f
+
+.csparam vdd_value={vdd}
+.save i(voh) i(vdh) v(voutg) @n.xh.xqo.nsg13_hv_pmos[ids] @n.xh.xqm.nsg13_hv_pmos[ids]
+
+.control
+set num_threads=1
+
+* quiescent, output held
+dc vinh -10m 10m 10u
+let gmv = -deriv(i(voh))
+meas dc vbal when i(voh)=0
+meas dc gm find gmv when i(voh)=0
+meas dc iq find i(vdh) when i(voh)=0
+meas dc iout find @n.xh.xqo.nsg13_hv_pmos[ids] when i(voh)=0
+meas dc imir find @n.xh.xqm.nsg13_hv_pmos[ids] when i(voh)=0
+let gm_us = gm*1e6
+let iq_na = -iq*1e9
+let power_uw = -iq*vdd_value*1e6
+let branch_na = iout*1e9
+if imir < iout
+  let branch_na = imir*1e9
+end
+echo gm_us = $&gm_us
+echo iq_na = $&iq_na
+echo power_uw = $&power_uw
+echo branch_na = $&branch_na
+let offset_mv = vbal*1e3
+echo offset_mv = $&offset_mv
+
+* DC gain over the swing, output free
+dc ving -3m 3m 2u
+let gain = -deriv(v(voutg))
+meas dc g1 find gain when v(voutg)=0.6
+meas dc g2 find gain when v(voutg)=1.6
+meas dc g3 find gain when v(voutg)=2.6
+let gmin = g1
+if g2 < gmin
+  let gmin = g2
+end
+if g3 < gmin
+  let gmin = g3
+end
+let gain_db = 20*log10(gmin)
+echo gain_db = $&gain_db
+
+* boosted, output held
+alterparam boost=1
+reset
+dc vinh -10m 10m 10u
+let gmv = -deriv(i(voh))
+meas dc gmb find gmv when i(voh)=0
+meas dc iqb find i(vdh) when i(voh)=0
+let gm_boost_us = gmb*1e6
+let iq_boost_na = -iqb*1e9
+echo gm_boost_us = $&gm_boost_us
+echo iq_boost_na = $&iq_boost_na
+.endc
+.end

@@ -1,0 +1,80 @@
+declatch bench: decision latch function and the CMP fall hazard
+* ============================================================
+* declatch.sp  Decision latch function and CMP-fall hold margin
+* ============================================================
+
+.param vrst = 0.6
+.param vmid = 1.6
+.param tlog = 0.5n
+
+* supplies and references
+VDDA   vdda   0      {vdd}
+VDDD   vddd   0      {vddd}
+VRSTS  vrsts  0      {vrst}
+RRST   vrsts  vrst   1k
+CRST   vrst   0      2p
+
+* function: 1.2 V controls through 1 kOhm
+VD     ds     0      PWL(0 {vddd}  3u {vddd}  3.0005u 0  4u 0  4.0005u {vddd}  5.5u {vddd}  5.5005u 0
++                        6.5u 0  6.5005u {vddd}  7u {vddd}  7.0005u 0  10u 0  10.0005u {vddd})
+RD     ds     d      1k
+VEN    ens    0      PWL(0 0  2u 0  2.0005u {vddd}  5u {vddd}  5.0005u 0)
+REN    ens    en     1k
+VLRST  lrsts  0      PWL(0 {vddd}  1u {vddd}  1.0005u 0  8u 0  8.0005u {vddd}  8.5u {vddd}  8.5005u 0)
+RLRST  lrsts  lrst   1k
+XLAT   vddd 0 d en lrst q  declatch
+XLDQ   vddd 0 q 0 vddd qload  declatch
+
+* expected Q at each check
+.meas tran f1  find v(q) at=0.9u
+.meas tran f2  find v(q) at=2.5u
+.meas tran f3  find v(q) at=3.5u
+.meas tran f4  find v(q) at=4.5u
+.meas tran f5  find v(q) at=6u
+.meas tran f6  find v(q) at=7.5u
+.meas tran f7  find v(q) at=9u
+.meas tran f8  find v(q) at=9.5u
+.meas tran f9  find v(q) at=10.5u
+.meas tran failures param='(f1>vddd/2)+(f2<vddd/2)+(f3>vddd/2)+(f4<vddd/2)+(f5<vddd/2)+(f6<vddd/2)+(f7>vddd/2)+(f8>vddd/2)+(f9>vddd/2)+(h1<vddd/2)+(h2>vddd/2)'
+
+* hazard: CMP closes the latch directly, CMPh resets the comparator through the column driver
+VCMP   cmps   0      PWL(0 0  6u 0  6.0005u {vddd}  7u {vddd}  7.0005u 0  8u 0  8.0005u {vddd}  9u {vddd}  9.0005u 0)
+RCMP   cmps   cmp    1k
+VRSTL  rsts   0      PWL(0 {vddd}  3u {vddd}  3.0005u 0)
+RRSTL  rsts   rst    1k
+VCLR   clrs   0      PWL(0 {vddd}  3u {vddd}  3.0005u 0)
+RCLR   clrs   clr    1k
+XCDC   vddd vdda 0 cmp  cmph  coldrv
+XCDR   vddd vdda 0 rst  rsth  coldrv
+
+* each column line carries 256 comparator clock inputs and 1 pF of wire
+XLCNN  0      cmph   0      0     sg13_hv_nmos  w=0.50u  l=0.45u  m=255
+XLCNP  vdda   cmph   vdda   vdda  sg13_hv_pmos  w=1.00u  l=0.45u  m=255
+CWCMP  cmph   0      1p
+XLRNN  0      rsth   0      0     sg13_hv_nmos  w=0.50u  l=0.45u  m=255
+XLRNP  vdda   rsth   vdda   vdda  sg13_hv_pmos  w=1.00u  l=0.45u  m=255
+CWRST  rsth   0      1p
+
+* comparator, VOUT 20 mV above VTH at the first compare, 20 mV below at the second
+VTHS   vths   0      PWL(0 {vrst}  4u {vrst}  4.1u {vmid})
+RTH    vths   vth    1k
+CTH    vth    0      2p
+VOUTS  vsrc   0      PWL(0 {vrst}  4u {vrst}  4.1u {vmid+20m}  7.5u {vmid+20m}  7.6u {vmid-20m})
+ROUT   vsrc   vout   1meg
+COUT   vout   0      100f
+XCMP   vdda 0 vout vth vrst cmph rsth cq cqb  cmp
+XDNQ   vddd vdda 0 cq  dq   ls_dn
+XDNQB  vddd vdda 0 cqb dqb  ls_dn
+XDEC   vddd 0 dq cmp clr hq  declatch
+
+.meas tran h1  find v(hq) at=7.5u
+.meas tran h2  find v(hq) at=9.5u
+.meas tran tclose when v(xdec.enb)={vddd/2} rise=1 td=6.5u
+.meas tran tdfall when v(dq)={vddd/2} fall=1 td=6.5u
+.meas tran margin_ns param='(tdfall-tclose)*1e9'
+
+.options method=gear reltol=1e-4
+.tran 1n 11u
+.save v(q) v(hq) v(dq) v(cmp) v(cmph) v(xdec.enb) v(cq)
+
+.end

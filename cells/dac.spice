@@ -1,0 +1,134 @@
+* ============================================================
+* dac.spice  Two-phase charge-removal DAC switches and sequencing
+* ============================================================
+
+.subckt dac VDDA VSS S TP BP BH BL TI H0 H1 H2 H3 L0 L1 L2 L3 LM0 LM1
++ VRST VSAT VBP VBN PKh INTh HIRh PKT0h PKT1h PKT2h PKT3h BOOSTh
+
+* packet input buffer
+XIP1P  PKb    PKh    VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
+XIP1N  PKb    PKh    VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
+XIP2P  P      PKb    VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
+XIP2N  P      PKb    VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
+
+* local complements
+XIINP  INTb   INTh   VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
+XIINN  INTb   INTh   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
+XIHRP  HIRb   HIRh   VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
+XIHRN  HIRb   HIRh   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
+XIK0P  PKT0b  PKT0h  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
+XIK0N  PKT0b  PKT0h  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
+XIK1P  PKT1b  PKT1h  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
+XIK1N  PKT1b  PKT1h  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
+XIK2P  PKT2b  PKT2h  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
+XIK2N  PKT2b  PKT2h  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
+XIK3P  PKT3b  PKT3h  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
+XIK3N  PKT3b  PKT3h  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
+
+* TP onto S, rise delayed about 0.2 us by a VBN-starved pull-down
+XDAP   RA     P      VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ fast reset of the delay node
+XDAN   RA     P      RAS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ switch of the starved pull-down
+XDAS   RAS    VBN    VSS  VSS  sg13_hv_nmos w=4u   l=8u    $ 160 nA, delay tracks the bias
+CDA    RA     VSS    cap_cmim w=3.599u l=3.599u     $ 20 fF, sets the delay
+XDAIP  tps    RA     VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ restores the edge
+XDAIN  tps    RA     VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ restores the edge
+
+* TP on VRST, break-before-make with TP onto S
+XNTVP1 NTVM   P      VDDA VDDA sg13_hv_pmos w=2u   l=0.45u $ series pull-up, doubled
+XNTVP2 tpv    tps    NTVM VDDA sg13_hv_pmos w=2u   l=0.45u $ series pull-up, doubled
+XNTVN1 tpv    P      VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum pull-down
+XNTVN2 tpv    tps    VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum pull-down
+
+* BP pull-up enable, rise delayed after TP reaches S
+XDBP   RB     tps    VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ fast reset of the delay node
+XDBN   RB     tps    RBS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ switch of the starved pull-down
+XDBS   RBS    VBN    VSS  VSS  sg13_hv_nmos w=4u   l=8u    $ 160 nA, delay tracks the bias
+CDB    RB     VSS    cap_cmim w=3.599u l=3.599u     $ 20 fF, sets the delay
+XDBIP  bpu    RB     VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ restores the edge
+XDBIN  bpu    RB     VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ restores the edge
+
+* hold, fall delayed after TP leaves S
+XDCN   RC     tps    VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ fast set of the delay node
+XDCP   RC     tps    RCS  VDDA sg13_hv_pmos w=1u   l=0.45u $ switch of the starved pull-up
+XDCS   RCS    VBP    VDDA VDDA sg13_hv_pmos w=4u   l=8u    $ 160 nA, delay tracks the bias
+CDC    RC     VSS    cap_cmim w=3.599u l=3.599u     $ 20 fF, sets the delay
+XDCIP  hold   RC     VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ restores the edge
+XDCIN  hold   RC     VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ restores the edge
+
+* BP pull-down, only after TP has left S
+XNBDP1 NBDM   bpu    VDDA VDDA sg13_hv_pmos w=2u   l=0.45u $ series pull-up, doubled
+XNBDP2 bpd    hold   NBDM VDDA sg13_hv_pmos w=2u   l=0.45u $ series pull-up, doubled
+XNBDN1 bpd    bpu    VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum pull-down
+XNBDN2 bpd    hold   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum pull-down
+
+* boost, from the packet edge until TP has left S
+XNBOP1 NBOM   P      VDDA VDDA sg13_hv_pmos w=2u   l=0.45u $ series pull-up, doubled
+XNBOP2 BOOSTb hold   NBOM VDDA sg13_hv_pmos w=2u   l=0.45u $ series pull-up, doubled
+XNBON1 BOOSTb P      VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum pull-down
+XNBON2 BOOSTb hold   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum pull-down
+XIBOP  BOOSTh BOOSTb VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ drives the CTIA boost switches
+XIBON  BOOSTh BOOSTb VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ drives the CTIA boost switches
+
+* top-plate switches
+XTS    TP     tps    S    VSS  sg13_hv_nmos w=0.5u l=0.45u $ small charge injection into S
+XTV    TP     tpv    VRST VSS  sg13_hv_nmos w=0.5u l=0.45u $ parks TP between packets
+
+* current-limited BP pull-up, mirrored from VBN onto VSAT
+XLS    LS     VBN    VSS  VSS  sg13_hv_nmos w=2u   l=8u    $ 80 nA reference
+XLE    LG     bpu    LS   VSS  sg13_hv_nmos w=0.5u l=0.45u $ enable
+XLD    LG     LG     VSAT VDDA sg13_hv_pmos w=1u   l=1u    $ diode, small gate area for a quick start
+XLO    BP     LG     VSAT VDDA sg13_hv_pmos w=3u   l=1u    $ about 280 nA into C_DAC, half of what boost sinks
+XLU    LG     bpu    VSAT VDDA sg13_hv_pmos w=1u   l=0.45u $ turns the mirror off between packets
+
+* BP pull-down
+XBD    BP     bpd    VRST VSS  sg13_hv_nmos w=1u   l=0.45u $ returns BP after TP has left S
+
+* range select of the bottom plates
+XRHN   BP     HIRh   BH   VSS  sg13_hv_nmos w=0.5u l=0.45u $ transmission gate, 0.6 to 2.6 V
+XRHP   BP     HIRb   BH   VDDA sg13_hv_pmos w=1u   l=0.45u $ transmission gate, 0.6 to 2.6 V
+XRHV   BH     HIRb   VRST VSS  sg13_hv_nmos w=0.5u l=0.45u $ parks the high-range section
+XRLN   BP     HIRb   BL   VSS  sg13_hv_nmos w=0.5u l=0.45u $ transmission gate, 0.6 to 2.6 V
+XRLP   BP     HIRh   BL   VDDA sg13_hv_pmos w=1u   l=0.45u $ transmission gate, 0.6 to 2.6 V
+XRLV   BL     HIRh   VRST VSS  sg13_hv_nmos w=0.5u l=0.45u $ parks the low-range legs
+
+* packet trim legs
+XH0N   BH     PKT0h  H0   VSS  sg13_hv_nmos w=0.5u l=0.45u $ transmission gate, 0.6 to 2.6 V
+XH0P   BH     PKT0b  H0   VDDA sg13_hv_pmos w=1u   l=0.45u $ transmission gate, 0.6 to 2.6 V
+XH0V   H0     PKT0b  VRST VSS  sg13_hv_nmos w=0.5u l=0.45u $ parks an unused leg
+XL0N   BL     PKT0h  L0   VSS  sg13_hv_nmos w=0.5u l=0.45u $ transmission gate, 0.6 to 2.6 V
+XL0P   BL     PKT0b  L0   VDDA sg13_hv_pmos w=1u   l=0.45u $ transmission gate, 0.6 to 2.6 V
+XL0V   L0     PKT0b  VRST VSS  sg13_hv_nmos w=0.5u l=0.45u $ parks an unused leg
+XH1N   BH     PKT1h  H1   VSS  sg13_hv_nmos w=0.5u l=0.45u $ transmission gate, 0.6 to 2.6 V
+XH1P   BH     PKT1b  H1   VDDA sg13_hv_pmos w=1u   l=0.45u $ transmission gate, 0.6 to 2.6 V
+XH1V   H1     PKT1b  VRST VSS  sg13_hv_nmos w=0.5u l=0.45u $ parks an unused leg
+XL1N   BL     PKT1h  L1   VSS  sg13_hv_nmos w=0.5u l=0.45u $ transmission gate, 0.6 to 2.6 V
+XL1P   BL     PKT1b  L1   VDDA sg13_hv_pmos w=1u   l=0.45u $ transmission gate, 0.6 to 2.6 V
+XL1V   L1     PKT1b  VRST VSS  sg13_hv_nmos w=0.5u l=0.45u $ parks an unused leg
+XH2N   BH     PKT2h  H2   VSS  sg13_hv_nmos w=0.5u l=0.45u $ transmission gate, 0.6 to 2.6 V
+XH2P   BH     PKT2b  H2   VDDA sg13_hv_pmos w=1u   l=0.45u $ transmission gate, 0.6 to 2.6 V
+XH2V   H2     PKT2b  VRST VSS  sg13_hv_nmos w=0.5u l=0.45u $ parks an unused leg
+XL2N   BL     PKT2h  L2   VSS  sg13_hv_nmos w=0.5u l=0.45u $ transmission gate, 0.6 to 2.6 V
+XL2P   BL     PKT2b  L2   VDDA sg13_hv_pmos w=1u   l=0.45u $ transmission gate, 0.6 to 2.6 V
+XL2V   L2     PKT2b  VRST VSS  sg13_hv_nmos w=0.5u l=0.45u $ parks an unused leg
+XH3N   BH     PKT3h  H3   VSS  sg13_hv_nmos w=0.5u l=0.45u $ transmission gate, 0.6 to 2.6 V
+XH3P   BH     PKT3b  H3   VDDA sg13_hv_pmos w=1u   l=0.45u $ transmission gate, 0.6 to 2.6 V
+XH3V   H3     PKT3b  VRST VSS  sg13_hv_nmos w=0.5u l=0.45u $ parks an unused leg
+XL3N   BL     PKT3h  L3   VSS  sg13_hv_nmos w=0.5u l=0.45u $ transmission gate, 0.6 to 2.6 V
+XL3P   BL     PKT3b  L3   VDDA sg13_hv_pmos w=1u   l=0.45u $ transmission gate, 0.6 to 2.6 V
+XL3V   L3     PKT3b  VRST VSS  sg13_hv_nmos w=0.5u l=0.45u $ parks an unused leg
+
+* integration-gated legs
+* The legs leave TP, rather than their bottom plates leaving BP, so an INT
+* edge that meets the end of a packet cannot hand charge back to S.
+XTIN   TI     INTh   TP   VSS  sg13_hv_nmos w=0.5u l=0.45u $ joins TP while the detector is on S
+XTIV   TI     INTb   VRST VSS  sg13_hv_nmos w=0.5u l=0.45u $ parks the legs after integration
+
+* bridge midpoints, reset between packets
+XM0    LM0    tpv    VRST VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum, defines the floating node
+XM1    LM1    tpv    VRST VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum, defines the floating node
+
+* estimated wire loads
+CWT  TP     VSS    3f  $ estimated wire load
+CWB  BP     VSS    5f  $ estimated wire load
+
+.ends dac

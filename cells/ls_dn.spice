@@ -1,0 +1,16 @@
+* ============================================================
+* ls_dn.spice  Level shifter, 3.3 V to 1.2 V
+* ============================================================
+.subckt ls_dn VDDD VDDA VSS A Y
+
+* thick-oxide inverter on the logic supply, takes the 3.3 V input
+* The pull-up is weak on purpose. It holds the falling output several ns behind the
+* comparator's reset, so the decision latch, closed by CMP, has shut before D falls.
+XHVP   AB    A     VDDD  VDDD  sg13_hv_pmos  w=0.30u  l=3.00u  $ weak on purpose, delays the falling output
+XHVN   AB    A     VSS   VSS   sg13_hv_nmos  w=0.30u  l=0.45u  $ strong at 3.3 V gate drive
+
+* thin-oxide output inverter, non-inverting overall
+XLVP   Y     AB    VDDD  VDDD  sg13_lv_pmos  w=0.60u  l=0.13u  $ drives a latch input
+XLVN   Y     AB    VSS   VSS   sg13_lv_nmos  w=0.30u  l=0.13u  $ drives a latch input
+
+.ends ls_dn

@@ -1,0 +1,48 @@
+* ============================================================
+* pixel.spice  Nyalux unit cell, the blocks joined
+* ============================================================
+
+.subckt pixel VDDA VDDSK VDDD VSS DET VRST VSAT VTH VBP VCP VCN VBN VSKP VSKC
++ RSTh INTh CMPh CMP XFR CNT STG CLR SHIFT SCK HIRANGE SKT4 SKT3 SKT2 SKT1 SKT0
++ PKT3 PKT2 PKT1 PKT0 DOUT
+
+* static pins up to 3.3 V
+XLHIR  VDDD VDDA VSS HIRANGE HIRh  ls_up
+XLSK4  VDDD VDDA VSS SKT4    SKT4h ls_up
+XLSK3  VDDD VDDA VSS SKT3    SKT3h ls_up
+XLSK2  VDDD VDDA VSS SKT2    SKT2h ls_up
+XLSK1  VDDD VDDA VSS SKT1    SKT1h ls_up
+XLSK0  VDDD VDDA VSS SKT0    SKT0h ls_up
+XLPK3  VDDD VDDA VSS PKT3    PKT3h ls_up
+XLPK2  VDDD VDDA VSS PKT2    PKT2h ls_up
+XLPK1  VDDD VDDA VSS PKT1    PKT1h ls_up
+XLPK0  VDDD VDDA VSS PKT0    PKT0h ls_up
+
+* skimming source
+XSKIM  VDDSK VSS DET VSKP VSKC SKT4h SKT3h SKT2h SKT1h SKT0h skim
+
+* integrator, capacitor array and charge-removal DAC
+XCTIA  VDDA VSS S DET VOUT VRST CX VBP VCP VCN VBN RSTh INTh HIRh BOOSTh ctia
+XCAPS  S VOUT CX TP BP BH BL TI H0 H1 H2 H3 L0 L1 L2 L3 LM0 LM1 VRST VSS caps
+XDAC   VDDA VSS S TP BP BH BL TI H0 H1 H2 H3 L0 L1 L2 L3 LM0 LM1
++      VRST VSAT VBP VBN PKh INTh HIRh PKT0h PKT1h PKT2h PKT3h BOOSTh dac
+
+* comparator with CDS
+XCMP   VDDA VSS VOUT VTH VRST CMPh RSTh Q QB cmp
+
+* decision down to 1.2 V, packet request back up
+XLDN   VDDD VDDA VSS Q DEC ls_dn
+XPKG   PK DEC XFR STG VDDD VSS sg13g2_and3_1
+XLPKT  VDDD VDDA VSS PK PKh ls_up
+
+* decision latch and counter
+XLAT   VDDD VSS DEC CMP CLR QL declatch
+XCNT   VDDD VSS CNT QL CLR STG SHIFT SCK DOUT counter
+
+* estimated wire loads
+CWS    S     VSS 2f
+CWOUT  VOUT  VSS 3f
+CWDEC  DEC   VSS 1f
+CWPK   PKh   VSS 1f
+
+.ends pixel
