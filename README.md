@@ -64,7 +64,7 @@ schematic (no block is drawn yet, and the model is not built). Runs are
 | skim_residual | residual at the chosen code (nA) | <= 0.4 | 0.066 | 0.164 | 0.110 | skim_trim |
 | skim_residual_mismatch | worst of 8 samples a corner (nA) | <= 0.4 | 0.206 (worst of 24) | | | skim_trim, 8 samples |
 | skim_untrimmed | residual at code 16 (nA) | reported | 0.066 | -0.038 | 0.110 | skim_trim |
-| conv_typical, conv_corners, power | whole conversion | see pending | not finished in CI | | | conv |
+| conv_typical, conv_corners, power | whole conversion | <= 10 %, <= 25 %, <= 1.5 uW | not finished (see section 6) | | | conv |
 | inl, dnl, snr, model_match | model | | not built | | | model |
 
 The block figures of the design review are listed below, from the same runs.
@@ -135,10 +135,15 @@ error_pct and power_uw with each part (cell VDDA, cell VDDD, 1/256 of the bias b
 and of the column drivers). The measurement code in `scripts/` has unit tests in
 `tests/`.
 
-A whole transistor conversion is slow in ngspice: a 12-clock stretch of the frame
-took 249 s at typical on one thread, about 600 timepoints a clock at 40 to 50 ms each,
-so a whole frame runs for hours. The conv bench is therefore bounded at 20 minutes in
-CI and its rows stand in `signoff/pending` with the run time measured.
+A whole transistor conversion has not finished yet. A 12-clock stretch of the frame
+converted as planned (one packet taken, VOUT 2.04 V to 1.27 V) and took 249 s at
+typical on one thread, about 600 timepoints a clock at 40 to 50 ms each, so a whole
+frame needs about 2 hours. Runs of the whole frame stop on a too-small time step at an
+early digital edge, at a row-buffer or column-driver node. The conv bench is bounded
+at 20 minutes in CI, and its rows stand in `signoff/pending` with these findings.
+
+The frame's event times are checked by `tests/test_sequencer_frame.py`, which runs the
+sequencer RTL in Icarus through `benches/seq_events.sv`.
 
 The planted fault `tests/faults/caps_compensation_short.patch` leaves two of the eight
 compensation units; `ctia_loop` catches it (38 deg in the high range at typical).

@@ -10,9 +10,9 @@ whose run has not been made says so.
 | finding | what shows it | result | run |
 |---|---|---|---|
 | DR1 packet handed back at DAC reset | packet bench: four successive packets against 4 C_DAC x 2 V | 0.087 % high, 0.015 % low at typical, 0.12 % high at fast (budget 0.5 %) | `signoff sim ... packet`, typical and fast |
-| DR1 (whole conversion) | conv at typical, stage-1 decisions | packets taken and returned as planned in the first 12 clocks (VOUT 2.04 V to 1.27 V in one packet); the whole frame did not finish within CI's bound | conv, 12-clock debug run at typical |
+| DR1 (whole conversion) | conv at typical, stage-1 decisions | packets taken and returned as planned in the first 12 clocks (VOUT 2.04 V to 1.27 V in one packet); no whole frame has finished | conv, 12-clock debug run at typical |
 | DR2 1.2 V controls on 3.3 V devices | shifters bench: swing and delay of ls_up, ls_dn, column driver | 100 % swing at every corner; column driver 2.4 to 3.1 ns | `signoff sim ... shifters`, three corners |
-| DR2 (every shifter at transistor level) | conv | every control of a 3.3 V gate goes through ls_up or a column driver in the conv deck; the whole frame did not finish within CI's bound | conv |
+| DR2 (every shifter at transistor level) | conv | every control of a 3.3 V gate goes through ls_up or a column driver in the conv deck; no whole frame has finished | conv |
 | DR3 packet loss, last packet, packet growth | packet bench: k_p, last against ordinary packet, 19 nA against 1 nA | k_p 1.0 % high, 1.55 % low; last packet -0.019 % high, +0.17 % low (budget 0.3 %); 19 nA against 1 nA -0.118 % to -0.156 % (budget 0.1 %, unmet and pending) | packet, typical and fast |
 | DR4 skimming step | skim_trim at every corner with 8 mismatch samples | step 0.196 to 0.205 nA without mismatch; worst residual 0.206 nA of 24 samples (limit 0.4) | skim_trim, three corners, 8 samples |
 | DR5 over-range at the capacitor corner | counter bench with 64 and 130 counts; the model's INL at fast | counter bench stops on a too-small timestep before any read (pending); model not built | counter |
@@ -28,5 +28,5 @@ whose run has not been made says so.
 | case | what shows it | result | run |
 |---|---|---|---|
 | BP's 2 V edge makes the CTIA slew | packet bench with the current-limited BP (about 0.28 uA, 4 us ramp) | k_p 1.0 % high, 1.55 % low, far below the 4-9 % of the hard edge; the last packet matches within 0.17 % | packet, typical |
-| VTH leaves VRST as C_REF's sampling ends | frame: RST falls at 3.5 T, VTH moves at 4.0 T; column driver delay | 6 us of hold against a slowest column driver of 3.05 ns | shifters, slow |
-| last stage-1 compare before VOUT settles | frame: INT falls at 259.5 T, the last compare is at 260 T | 6 us of settling by construction; not yet shown in a whole conversion | sequencer bench in Icarus (event times) |
+| VTH leaves VRST as C_REF's sampling ends | frame: RST falls at 3.5 T, VTH moves at 4.0 T; column driver delay | RST falls at 3.5 T in the RTL; 6 us of hold against a slowest column driver of 3.05 ns | test_sequencer_frame, shifters at slow |
+| last stage-1 compare before VOUT settles | frame: INT falls at 259.5 T, the last compare is at 260 T | INT falls at 259.5 T and the last stage-1 compare comes at 260 T, 6 us later; not yet shown in a whole conversion | test_sequencer_frame (the RTL in Icarus) |
