@@ -32,7 +32,7 @@ XCMP   VDDA VSS VOUT VTH VRST CMPh RSTh Q QB cmp
 
 * decision down to 1.2 V, packet request back up
 XLDN   VDDD VDDA VSS Q DEC ls_dn
-XPKG   PK DEC XFR STG VDDD VSS sg13g2_and3_1
+XPKG   PK DEC XFR STG VDDD VSS sg13g2_and3_1   $ smallest AND, drives one shifter input
 XLPKT  VDDD VDDA VSS PK PKh ls_up
 
 * decision latch and counter
@@ -40,9 +40,9 @@ XLAT   VDDD VSS DEC CMP CLR QL declatch
 XCNT   VDDD VSS CNT QL CLR STG SHIFT SCK DOUT counter
 
 * estimated wire loads
-CWS    S     VSS 2f
-CWOUT  VOUT  VSS 3f
-CWDEC  DEC   VSS 1f
-CWPK   PKh   VSS 1f
+CWS    S     VSS 2f   $ estimated wire load, summing node to four blocks
+CWOUT  VOUT  VSS 3f   $ estimated wire load, CTIA output to C_INT and C_CDS
+CWDEC  DEC   VSS 1f   $ estimated wire load, decision to gate and latch
+CWPK   PKh   VSS 1f   $ estimated wire load, packet request to the DAC
 
 .ends pixel

@@ -67,7 +67,7 @@ schematic (no block is drawn yet, and the model is not built). Runs are
 | conv_typical, conv_corners, power | whole conversion | <= 10 %, <= 25 %, <= 1.5 uW | not finished (see section 6) | | | conv |
 | inl, dnl, snr, model_match | model | | not built | | | model |
 
-The block figures of the design review are listed below, from the same runs.
+The block figures of the design review are listed below, from the same runs. The packet run at typical, high range stopped on a too-small time step in `signoff run`; an earlier run of the same bench at that corner gave 0.087 %, -0.019 % and -0.118 %.
 
 | figure | budget | typical | slow | fast | run |
 |---|---|---|---|---|---|
@@ -76,9 +76,9 @@ The block figures of the design review are listed below, from the same runs.
 | CTIA DC gain (dB) | >= 80 | 82.4 | 83.3 | 81.6 | ctia_op |
 | CTIA quiescent power (uW) | 1.0 | 1.22 | 1.10 | 1.34 | ctia_op |
 | CTIA gm with BOOST (uS) | 25 | 13.2 | 15.0 | 11.8 | ctia_op |
-| four packets against 4 C_DAC x 2 V, high / low (%) | 0.5 | 0.087 / 0.015 | | 0.12 | packet |
-| last packet against an ordinary one, high / low (%) | 0.3 | -0.019 / 0.17 | | -0.096 | packet |
-| packet at 19 nA against 1 nA, high / low (%) | 0.1 | -0.118 / -0.156 | | -0.155 | packet |
+| four packets against 4 C_DAC x 2 V, high / low (%) | 0.5 | stopped / 0.015 | 0.098 / 0.009 | 0.121 / 0.028 | packet |
+| last packet against an ordinary one, high / low (%) | 0.3 | stopped / 0.174 | 0.101 / 0.332 | -0.096 / -0.014 | packet |
+| packet at 19 nA against 1 nA, high / low (%) | 0.1 | stopped / -0.156 | -0.072 / -0.111 | -0.155 / -0.211 | packet |
 | comparator decision delay (ns) | | 1.39 | 2.19 | 1.12 | cmp |
 | comparator kick on VOUT (mV) | | 18.8 | 14.7 | 23.3 | cmp |
 | CDS switch leakage (pA) | 0.2 | 0.0017 | 0.0014 | 0.0032 | cmp |
