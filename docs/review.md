@@ -9,11 +9,11 @@ whose run has not been made says so.
 
 | finding | what shows it | result | run |
 |---|---|---|---|
-| DR1 packet handed back at DAC reset | packet bench: four successive packets against 4 C_DAC x 2 V | 0.087 % high, 0.015 % low at typical, 0.12 % high at fast (budget 0.5 %) | `signoff sim ... packet`, typical and fast |
+| DR1 packet handed back at DAC reset | packet bench: four successive packets against 4 C_DAC x 2 V | 0.009 % to 0.121 % over five corner and range runs (budget 0.5 %); the run at typical, high range stops on a too-small time step (pending) | packet in `signoff run`, three corners |
 | DR1 (whole conversion) | conv at typical, stage-1 decisions | packets taken and returned as planned in the first 12 clocks (VOUT 2.04 V to 1.27 V in one packet); no whole frame has finished | conv, 12-clock debug run at typical |
 | DR2 1.2 V controls on 3.3 V devices | shifters bench: swing and delay of ls_up, ls_dn, column driver | 100 % swing at every corner; column driver 2.4 to 3.1 ns | `signoff sim ... shifters`, three corners |
 | DR2 (every shifter at transistor level) | conv | every control of a 3.3 V gate goes through ls_up or a column driver in the conv deck; no whole frame has finished | conv |
-| DR3 packet loss, last packet, packet growth | packet bench: k_p, last against ordinary packet, 19 nA against 1 nA | k_p 1.0 % high, 1.55 % low; last packet -0.019 % high, +0.17 % low (budget 0.3 %); 19 nA against 1 nA -0.118 % to -0.156 % (budget 0.1 %, unmet and pending) | packet, typical and fast |
+| DR3 packet loss, last packet, packet growth | packet bench: k_p, last against ordinary packet, 19 nA against 1 nA | k_p 1.0 % high, 1.55 % low; last packet -0.096 % to +0.174 %, but +0.332 % at slow, low range (budget 0.3 %, pending); 19 nA against 1 nA -0.072 % to -0.211 % (budget 0.1 %, pending) | packet in `signoff run`, three corners |
 | DR4 skimming step | skim_trim at every corner with 8 mismatch samples | step 0.196 to 0.205 nA without mismatch; worst residual 0.206 nA of 24 samples (limit 0.4) | skim_trim, three corners, 8 samples |
 | DR5 over-range at the capacitor corner | counter bench with 64 and 130 counts; the model's INL at fast | counter bench stops on a too-small timestep before any read (pending); model not built | counter |
 | DR6 over-range flag lost at the stage-2 clear | counter bench: N read before the clear, saturation in both stages | as DR5: no result yet (pending) | counter |
