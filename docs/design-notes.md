@@ -26,6 +26,8 @@ are from schematic simulations, at the typical corner unless a corner is named.
 | 30 clocks had not finished after 8 minutes | An output step of 20 ns is also the largest time step, so the frame needed over 200,000 steps | Output step 0.5 us |
 | Each clock edge cost about 30 timepoints with no transistor switching | Every corner of the analog clock source is a breakpoint where the solver restarts from a tiny step; the clock reaches only the sequencer | The clock and RST_N reach the sequencer as digital events (d_source) |
 | Still about 600 timepoints a clock at 40-50 ms each | The decision, packet and counter edges ripple through several fast stages, and reltol 1e-3 or 3e-4 stops on a too-small time step | Open: a whole frame takes hours; the conv rows are pending |
+| ctia_loop's operating point failed at fast, and the packet and cmp runs stopped earlier than in their block runs | `method=gear reltol=1e-4` was set for every bench in the sign-off configuration, not only for the conversion | The option was taken out of the configuration; the conversion deck sets its own |
+| The first whole-conversion runs stopped at once on "invalid literal for int()" | signoff passes the range parameter as "1.0" | The range is read as a number and checked to be 0 or 1 |
 | "time reversal in Icarus Shim VPI" messages | The analog solver rejects a step after the Icarus process has advanced | Open: the sequencer's inputs change only at fixed event times, so its outputs keep their times, but the run's digital state is checked only through the decoded code |
 | Whole-frame runs stop on a too-small time step at a digital edge (the first compare at 66.6 us, or RST's fall at 48.4 us), at a row-buffer or column-driver node | Not found. A 12-clock run of the same circuit passed these edges. Tried without success: replaying the sequencer's events without d_cosim, trap, maxord 2, gmin 1e-10, rshunt, 1 ns bridge edges, and an RC wire between the buffers and the pixel (rshunt 1e10 reached 78.7 us) | Open; the conv rows are pending |
 
