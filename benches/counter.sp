@@ -1,72 +1,97 @@
-counter bench: stage 1 and stage 2 counts, saturation, stop and serial read
+counter bench: two frames of counts, saturation, stop and MSB-first reads
 * ============================================================
-* counter.sp  Counts, saturation, stop flag and MSB-first read
+* counter.sp  Counts, saturation, stop flag and serial read
 * ============================================================
-* One clock is 200 ns here, not 12.107 us, because a static counter has no
-* timing that depends on the clock period. Events follow the frame's order.
-* Each input is driven through 10 kOhm into 20 fF of line: with 1 kOhm and
-* bare gates the edge time constant was a picosecond and the transient
-* stopped on a too-small timestep.
+* The frame's order and clock are kept. Frame 1 counts 64 scattered decisions in
+* stage 1 and 20 in stage 2 before a 0, then ones that must be ignored. Frame 2
+* counts 130 (saturates at 127) and 64 (saturates at 63).
 
-.param tclk = 200n
+.param tclk  = 12.107u
+.param tedge = 5n
+.param frame = {344*tclk}
 
 * supply
-vddd      vddd     0        {vddd}
+VDDD      vddd     0        {vddd}
 
-* clocks, high in the second half of each clock
-vcnt      cntsrc   0        pulse(0 {vddd} 100n 2n 2n 98n 200n)
-rcnt      cntsrc   cnt      10k
-ccnt      cnt      0        20f
-vsck      scksrc   0        pulse(0 {vddd} 100n 2n 2n 98n 200n)
-rsck      scksrc   sck      10k
-csck      sck      0        20f
+* clock and the sequencer's output gates, CNT = CLK low and count phase
+VCLK      clk      0        pulse(0 {vddd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
+VCNTB     cntbs    0        pwl(0 {vddd}
++   {5*tclk} {vddd}  {5*tclk+tedge} 0  {261*tclk} 0  {261*tclk+tedge} {vddd}
++   {269*tclk} {vddd}  {269*tclk+tedge} 0  {333*tclk} 0  {333*tclk+tedge} {vddd}
++   {frame+5*tclk} {vddd}  {frame+5*tclk+tedge} 0  {frame+261*tclk} 0  {frame+261*tclk+tedge} {vddd}
++   {frame+269*tclk} {vddd}  {frame+269*tclk+tedge} 0  {frame+333*tclk} 0  {frame+333*tclk+tedge} {vddd})
+VSHB      shiftbs  0        pwl(0 {vddd}
++   {261*tclk} {vddd}  {261*tclk+tedge} 0  {268*tclk} 0  {268*tclk+tedge} {vddd}
++   {333*tclk} {vddd}  {333*tclk+tedge} 0  {339*tclk} 0  {339*tclk+tedge} {vddd}
++   {frame+261*tclk} {vddd}  {frame+261*tclk+tedge} 0  {frame+268*tclk} 0  {frame+268*tclk+tedge} {vddd}
++   {frame+333*tclk} {vddd}  {frame+333*tclk+tedge} 0  {frame+339*tclk} 0  {frame+339*tclk+tedge} {vddd})
+XCNTNA    cntg     clk      0        0     sg13_hv_nmos  w=2u l=0.45u
+XCNTNB    cntg     cntbs    0        0     sg13_hv_nmos  w=2u l=0.45u
+XCNTPA    cntp     clk      vddd     vddd  sg13_hv_pmos  w=8u l=0.45u
+XCNTPB    cntg     cntbs    cntp     vddd  sg13_hv_pmos  w=8u l=0.45u
+XSCKNA    sckg     clk      0        0     sg13_hv_nmos  w=2u l=0.45u
+XSCKNB    sckg     shiftbs  0        0     sg13_hv_nmos  w=2u l=0.45u
+XSCKPA    sckp     clk      vddd     vddd  sg13_hv_pmos  w=8u l=0.45u
+XSCKPB    sckg     shiftbs  sckp     vddd  sg13_hv_pmos  w=8u l=0.45u
 
-* clears at k = 0, 75, 216, 253
-vclr      clrsrc   0        pwl(0 {vddd}  400n {vddd}  402n 0
-+                               15u 0  15.002u {vddd}  15.4u {vddd}  15.402u 0
-+                               43.2u 0  43.202u {vddd}  43.6u {vddd}  43.602u 0
-+                               50.6u 0  50.602u {vddd}  51u {vddd}  51.002u 0)
-rclr      clrsrc   clr      10k
-cclr      clr      0        20f
+* levels, as the sequencer's registers give them
+VSHIFT    shifts   0        pwl(0 0
++   {261*tclk} 0  {261*tclk+tedge} {vddd}  {268*tclk} {vddd}  {268*tclk+tedge} 0
++   {333*tclk} 0  {333*tclk+tedge} {vddd}  {339*tclk} {vddd}  {339*tclk+tedge} 0
++   {frame+261*tclk} 0  {frame+261*tclk+tedge} {vddd}  {frame+268*tclk} {vddd}  {frame+268*tclk+tedge} 0
++   {frame+333*tclk} 0  {frame+333*tclk+tedge} {vddd}  {frame+339*tclk} {vddd}  {frame+339*tclk+tedge} 0)
+VSTG      stgs     0        pwl(0 {vddd}
++   {268*tclk} {vddd}  {268*tclk+tedge} 0  {frame} 0  {frame+tedge} {vddd}
++   {frame+268*tclk} {vddd}  {frame+268*tclk+tedge} 0)
+VCLR      clrs     0        pwl(0 {vddd}
++   {4*tclk} {vddd}  {4*tclk+tedge} 0  {268*tclk} 0  {268*tclk+tedge} {vddd}  {269*tclk} {vddd}  {269*tclk+tedge} 0
++   {frame} 0  {frame+tedge} {vddd}  {frame+4*tclk} {vddd}  {frame+4*tclk+tedge} 0
++   {frame+268*tclk} 0  {frame+268*tclk+tedge} {vddd}  {frame+269*tclk} {vddd}  {frame+269*tclk+tedge} 0)
 
-* stage 1 up to k = 216
-vstg      stgsrc   0        pwl(0 {vddd}  43.2u {vddd}  43.202u 0)
-rstg      stgsrc   stg      10k
-cstg      stg      0        20f
+* decisions, changing a quarter clock after the compare's rising edge
+* frame 1: ones at compares 37-68 and 101-132; 269-288, a 0 at 289, ones at 290-300
+* frame 2: ones at compares 5-70 and 81-144; 269-332
+VD        ds       0        pwl(0 0
++   {37.25*tclk} 0  {37.25*tclk+tedge} {vddd}  {69.25*tclk} {vddd}  {69.25*tclk+tedge} 0
++   {101.25*tclk} 0  {101.25*tclk+tedge} {vddd}  {133.25*tclk} {vddd}  {133.25*tclk+tedge} 0
++   {269.25*tclk} 0  {269.25*tclk+tedge} {vddd}  {289.25*tclk} {vddd}  {289.25*tclk+tedge} 0
++   {290.25*tclk} 0  {290.25*tclk+tedge} {vddd}  {301.25*tclk} {vddd}  {301.25*tclk+tedge} 0
++   {frame+5.25*tclk} 0  {frame+5.25*tclk+tedge} {vddd}  {frame+71.25*tclk} {vddd}  {frame+71.25*tclk+tedge} 0
++   {frame+81.25*tclk} 0  {frame+81.25*tclk+tedge} {vddd}  {frame+145.25*tclk} {vddd}  {frame+145.25*tclk+tedge} 0
++   {frame+269.25*tclk} 0  {frame+269.25*tclk+tedge} {vddd}  {frame+333.25*tclk} {vddd}  {frame+333.25*tclk+tedge} 0)
 
-* decisions: 64 and 130 counts in stage 1; 20, a stop, 6 ignored, then 70 in stage 2
-vd        dsrc     0        pwl(0 0  400n 0  402n {vddd}  13.2u {vddd}  13.202u 0
-+                               15.4u 0  15.402u {vddd}  41.4u {vddd}  41.402u 0
-+                               43.6u 0  43.602u {vddd}  47.6u {vddd}  47.602u 0
-+                               47.8u 0  47.802u {vddd}  49u {vddd}  49.002u 0
-+                               51u 0  51.002u {vddd}  65u {vddd}  65.002u 0)
-rd        dsrc     d        10k
-cd        d        0        20f
+* source impedance and line of every input
+RCNT      cntg     cnt      1k
+CCNT      cnt      0        20f
+RSCK      sckg     sck      1k
+CSCK      sck      0        20f
+RSHIFT    shifts   shift    1k
+CSHIFT    shift    0        20f
+RSTG      stgs     stg      1k
+CSTG      stg      0        20f
+RCLR      clrs     clr      1k
+CCLR      clr      0        20f
+RD        ds       d        1k
+CD        d        0        5f
 
-* reads at k = 67, 208 (7 bits) and 246, 326 (6 bits)
-vshift    shiftsrc 0        pwl(0 0  13.4u 0  13.402u {vddd}  14.8u {vddd}  14.802u 0
-+                               41.6u 0  41.602u {vddd}  43u {vddd}  43.002u 0
-+                               49.2u 0  49.202u {vddd}  50.4u {vddd}  50.402u 0
-+                               65.2u 0  65.202u {vddd}  66.4u {vddd}  66.402u 0)
-rshift    shiftsrc shift    10k
-cshift    shift    0        20f
-
-* counter and its column line load
-xdut      vddd 0 cnt d clr stg shift sck dout  counter
-xload     doutb dout vddd 0  sg13g2_inv_1
-cline     dout     0        10f
+* counter, and the column readout input with its wire on DOUT
+XDUT      vddd 0 cnt d clr stg shift sck dout  counter
+XLOADN    doutb    dout     0        0     sg13_hv_nmos  w=1u l=0.45u
+XLOADP    doutb    dout     vddd     vddd  sg13_hv_pmos  w=2u l=0.45u
+CLINE     dout     0        20f
 
 .control
-set num_threads=1
 save v(dout) v(vddd)
-tran 20n 66.6u 0 50n
+tran 10n 8.3297m 0 1u
+rusage trantime
 
-* read every bit at (k + 0.25) clocks, MSB first
-compose first    values 67 208 246 326
-compose width    values 7  7   6   6
-compose top      values 64 64  32  32
-compose expected values 64 127 20  63
-let half = 0.5 * v(vddd)[0]
+* read every bit a quarter clock after its posedge, MSB first
+let tclk = 12.107e-6
+compose first    values 261 333 605 677
+compose width    values 7   6   7         6
+compose top      values 64  32  64        32
+compose expected values 64  20  127       63
+let supply = v(vddd)[0]
 let failures = 0
 let checked = 0
 let scenario = 0
@@ -76,23 +101,26 @@ while scenario < 4
   let read = 0
   let bit = 0
   while bit < width[scenario]
-    let sample = (first[scenario] + bit + 0.25) * 200e-9
+    let sample = (first[scenario] + bit + 0.25) * tclk
     let level = -10
     meas tran level find v(dout) at=$&sample
-    let got = level gt half
+    let got = level gt (0.5 * supply)
     let want = remainder ge weight
     let remainder = remainder - want * weight
     let read = read + got * weight
     let failures = failures + (got ne want)
-    let checked = checked + (level gt -5)
+    let checked = checked + ((level lt 0.2 * supply) and (level gt -5)) + (level gt 0.8 * supply)
     let weight = weight / 2
     let bit = bit + 1
   end
   echo "read_$&scenario = $&read"
   let scenario = scenario + 1
 end
-* a bit that could not be read counts as a failure
+
+* a bit that could not be read, or read between the rails, is a failure
 let failures = failures + 26 - checked
+let timepoints = length(time)
 echo "failures = $&failures"
+echo "timepoints = $&timepoints"
 .endc
 .end

@@ -9,8 +9,8 @@
 XHVP   AB    A     VDDD  VDDD  sg13_hv_pmos  w=0.30u  l=3.00u  $ weak on purpose, delays the falling output
 XHVN   AB    A     VSS   VSS   sg13_hv_nmos  w=0.30u  l=0.45u  $ strong at 3.3 V gate drive
 
-* thin-oxide output inverter, non-inverting overall
-XLVP   Y     AB    VDDD  VDDD  sg13_lv_pmos  w=0.60u  l=0.13u  $ drives a latch input
-XLVN   Y     AB    VSS   VSS   sg13_lv_nmos  w=0.30u  l=0.13u  $ drives a latch input
+* output inverter, non-inverting overall
+XLVP   Y     AB    VDDD  VDDD  sg13_hv_pmos  w=1.00u  l=0.45u  $ hv PMOS, drives a latch input and a gate
+XLVN   Y     AB    VSS   VSS   sg13_hv_nmos  w=0.50u  l=0.45u  $ drives a latch input and a gate
 
 .ends ls_dn

@@ -4,8 +4,8 @@
 .subckt ls_up VDDD VDDA VSS A Y
 
 * input inverter on the logic supply
-XINP   AB    A     VDDD  VDDD  sg13_lv_pmos  w=0.60u  l=0.13u  $ drives one pull-down gate
-XINN   AB    A     VSS   VSS   sg13_lv_nmos  w=0.30u  l=0.13u  $ drives one pull-down gate
+XINP   AB    A     VDDD  VDDD  sg13_hv_pmos  w=1.00u  l=0.45u  $ hv PMOS, drives one pull-down gate
+XINN   AB    A     VSS   VSS   sg13_hv_nmos  w=0.50u  l=0.45u  $ drives one pull-down gate
 
 * pull-downs, gates at 1.2 V logic levels
 XPDL   OUTB  A     VSS   VSS   sg13_hv_nmos  w=2.00u  l=0.45u  $ wins against the load at 1.08 V gate drive, ss, -20 C

@@ -32,7 +32,7 @@ XCMP   VDDA VSS VOUT VTH VRST CMPh RSTh Q QB cmp
 
 * decision down to 1.2 V, packet request back up
 XLDN   VDDD VDDA VSS Q DEC ls_dn
-XPKG   PK DEC XFR STG VDDD VSS sg13g2_and3_1   $ smallest AND, drives one shifter input
+XPKG   VDDD VSS DEC XFR STG PK pkgate
 XLPKT  VDDD VDDA VSS PK PKh ls_up
 
 * decision latch and counter
