@@ -3,16 +3,10 @@ Nyalux CTIA operating point, transconductance and gain
 * ctia_op.sp  CTIA bias currents, gm, power and DC gain
 * ============================================================
 
-* bias lines on their own supply, four reference diodes from 40 nA
+* bias block on its own supply, from the bench reference
 VDB  VDDB 0 {vdd}
-IBP  VBP 0 40n
-XBP  VBP VBP VDDB VDDB sg13_hv_pmos w=1u l=8u
-ICP  VCP 0 40n
-XCP  VCP VCP VDDB VDDB sg13_hv_pmos w=1u l=32u
-IBN  VDDB VBN 40n
-XBN  VBN VBN 0 0 sg13_hv_nmos w=1u l=8u
-ICN  VDDB VCN 40n
-XCN  VCN VCN 0 0 sg13_hv_nmos w=1u l=32u
+.include $ROOT/benches/ibias.inc
+XBIAS VDDB VDDB 0 ibias VBP VCP VCN VBN VSKP VSKC bias
 
 * reference and controls: integrating, reset released
 VRS  VRST 0 0.6
@@ -29,11 +23,16 @@ VINH SH VRST 0
 VOH  VOUTH 0 1.6
 XH   VDDH 0 SH DETH VOUTH VRST CXH VBP VCP VCN VBN RSTh INTh HIRh BOOSTh ctia
 
-* output free with the CDS load, for DC gain
+* output free with the comparator as load, for DC gain
 VDG  VDDG 0 {vdd}
 VING SG VRST 0
 XG   VDDG 0 SG DETG VOUTG VRST CXG VBP VCP VCN VBN RSTh INTh HIRh BOOSTh ctia
-CLG  VOUTG 0 100f
+* The comparator is held in its sampling state, so its CDS input has a DC level.
+VTHG VTHG0 0 1.6
+RTHG VTHG0 VTHG 1k
+RCMP CMPh 0 10k
+RCRS CRSTh VDDG 10k
+XCMP VDDG 0 VOUTG VTHG VRST CMPh CRSTh Q QB cmp
 
 .csparam vdd_value={vdd}
 .save i(voh) i(vdh) v(voutg) @n.xh.xqo.nsg13_hv_pmos[ids] @n.xh.xqm.nsg13_hv_pmos[ids]

@@ -24,15 +24,9 @@ VDC0 DETC0 0   0.2
 RDC  DETC0 DETCOM 1k
 CDC  DETCOM 0  2p
 
-* bias lines, four reference diodes from 40 nA
-IBP  VBP 0 40n
-XBP  VBP VBP VDDA VDDA sg13_hv_pmos w=1u l=8u
-ICP  VCP 0 40n
-XCP  VCP VCP VDDA VDDA sg13_hv_pmos w=1u l=32u
-IBN  VDDA VBN 40n
-XBN  VBN VBN 0 0 sg13_hv_nmos w=1u l=8u
-ICN  VDDA VCN 40n
-XCN  VCN VCN 0 0 sg13_hv_nmos w=1u l=32u
+* bias block from the bench reference, skimming supply on VDDA
+.include $ROOT/benches/ibias.inc
+XBIAS VDDA VDDA 0 ibias VBP VCP VCN VBN VSKP VSKC bias
 
 * detector, skimming and a constant signal
 RDET DET DETCOM 10meg
@@ -60,8 +54,12 @@ XCAPS S VOUT CX TP BP BH BL TI H0 H1 H2 H3 L0 L1 L2 L3 LM0 LM1 VRST 0 caps
 XDAC  VDDA 0 S TP BP BH BL TI H0 H1 H2 H3 L0 L1 L2 L3 LM0 LM1
 +     VRST VSAT VBP VBN PKh INTh HIR PKT0h PKT1h PKT2h PKT3h BOOSTh dac
 
-* comparator sampling capacitor
-CCDS VOUT 0 100f
+* comparator as the output load, idle, CDS sampled in reset
+VTHS VTH0 0  PWL(0 0.6 {trst+6u} 0.6 {trst+6u+tedge} 1.6)
+RTH  VTH0 VTH 1k
+CTH  VTH  0   2p
+RCMP CMPh 0   10k
+XCMP VDDA 0 VOUT VTH VRST CMPh RSTh Q QB cmp
 
 .options method=gear reltol=1e-4
 .save v(vout) v(det)

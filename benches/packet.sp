@@ -35,15 +35,13 @@ VDC0 DETC0 0   0.2
 RDC  DETC0 DETCOM 1k
 CDC  DETCOM 0  2p
 
-* bias lines, four reference diodes from 40 nA
-IBP  VBP 0 40n
-XBP  VBP VBP VDDA VDDA sg13_hv_pmos w=1u l=8u
-ICP  VCP 0 40n
-XCP  VCP VCP VDDA VDDA sg13_hv_pmos w=1u l=32u
-IBN  VDDA VBN 40n
-XBN  VBN VBN 0 0 sg13_hv_nmos w=1u l=8u
-ICN  VDDA VCN 40n
-XCN  VCN VCN 0 0 sg13_hv_nmos w=1u l=32u
+* bias block from the bench reference, skimming supply on VDDA
+.include $ROOT/benches/ibias.inc
+XBIAS VDDA VDDA 0 ibias VBP VCP VCN VBN VSKP VSKC bias
+
+* supply ammeters of the CTIA and the DAC
+VMCT VDDA VDDC 0
+VMDA VDDA VDDK 0
 
 * detector, skimming and signal
 RDET DET DETCOM 10meg
@@ -67,13 +65,17 @@ RK2  PKT2h 0    10k
 RK1  PKT1h 0    10k
 RK0  PKT0h 0    10k
 
-XCTIA VDDA 0 S DET VOUT VRST CX VBP VCP VCN VBN RSTh INTh HIR BOOSTh ctia
+XCTIA VDDC 0 S DET VOUT VRST CX VBP VCP VCN VBN RSTh INTh HIR BOOSTh ctia
 XCAPS S VOUT CX TP BP BH BL TI H0 H1 H2 H3 L0 L1 L2 L3 LM0 LM1 VRST 0 caps
-XDAC  VDDA 0 S TP BP BH BL TI H0 H1 H2 H3 L0 L1 L2 L3 LM0 LM1
+XDAC  VDDK 0 S TP BP BH BL TI H0 H1 H2 H3 L0 L1 L2 L3 LM0 LM1
 +     VRST VSAT VBP VBN PKh INTh HIR PKT0h PKT1h PKT2h PKT3h BOOSTh dac
 
-* comparator sampling capacitor
-CCDS VOUT 0 100f
+* comparator as the output load, idle, CDS sampled in reset
+VTHS VTH0 0  PWL(0 0.6 {4*tck} 0.6 {4*tck+10n} 1.6)
+RTH  VTH0 VTH 1k
+CTH  VTH  0   2p
+RCMP CMPh 0   10k
+XCMP VDDA 0 VOUT VTH VRST CMPh RSTh Q QB cmp
 .ends slice
 
 * supplies and static range pin
@@ -92,12 +94,15 @@ VPK  PKIN  0 PWL(0 {vdd}
 VNPK NOPK  0 {vdd}
 
 * with and without packets
+* The slice without packets takes no known current on S, since with nothing
+* removing it its CTIA would rail and pull S below ground.
 XA VDDA VPKA RSTIN INTIN HIR slice isig={isig} isrc={isrc} ipre={ipre} tck={tclk}
-XB VDDA NOPK RSTIN INTIN HIR slice isig={isig} isrc={isrc} ipre={ipre} tck={tclk}
+XB VDDA NOPK RSTIN INTIN HIR slice isig={isig} isrc=0 ipre={ipre} tck={tclk}
 RPKA PKIN VPKA 100
 
 .options method=gear reltol=1e-4
-.save v(xa.vout) v(xb.vout)
+.save v(xa.vout) v(xb.vout) v(xa.boosth)
+.save i(v.xa.vmct) i(v.xb.vmct) i(v.xa.vmda) i(v.xb.vmda) i(v.xa.vsa0) i(v.xb.vsa0)
 
 * five runs, each with and without packets
 .csparam cdac={cdac}
@@ -129,6 +134,11 @@ let intoffs[1] = 7.5
 let intoffs[2] = 100
 let intoffs[3] = 100
 let qs = vector(4)
+let qcts = vector(4)
+let qdas = vector(4)
+let qsas = vector(4)
+let tbs = vector(4)
+let tm7p95 = 7.95*tclk
 let run = 0
 
 * four packets, detector off S, known current on S
@@ -175,9 +185,26 @@ while run < 4
   meas tran a2 find v(xa.vout) at=$&tm8p98
   meas tran b2 find v(xb.vout) at=$&tm8p98
   let q = (a1 - b1) - (a2 - b2)
+  let ict = i(v.xa.vmct) - i(v.xb.vmct)
+  let ida = i(v.xa.vmda) - i(v.xb.vmda)
+  let isa = i(v.xb.vsa0) - i(v.xa.vsa0)
+  meas tran qct integ ict from=$&tm7p95 to=$&tm8p98
+  meas tran qda integ ida from=$&tm7p95 to=$&tm8p98
+  meas tran qsa integ isa from=$&tm7p95 to=$&tm8p98
+  meas tran tbon when v(xa.boosth)=1.65 rise=1
+  meas tran tboff when v(xa.boosth)=1.65 fall=1
+  let tb = tboff - tbon
   set qrun = "$&q"
+  set qctrun = "$&qct"
+  set qdarun = "$&qda"
+  set qsarun = "$&qsa"
+  set tbrun = "$&tb"
   setplot const
   let qs[run] = $qrun
+  let qcts[run] = $qctrun
+  let qdas[run] = $qdarun
+  let qsas[run] = $qsarun
+  let tbs[run] = $tbrun
   let run = run + 1
 end
 
@@ -196,5 +223,19 @@ echo last_diff_pct = $&last_diff_pct
 echo signal_diff_pct = $&signal_diff_pct
 echo kp_pct = $&kp_pct
 echo last_ratio = $&last_ratio
+
+* charge per packet from VDDA and VSAT, ordinary packet at 10 nA and at 19 nA
+let boost_charge_pc = qcts[0]*1e12
+let dac_charge_pc = qdas[0]*1e12
+let vsat_charge_pc = qsas[0]*1e12
+let boost_us = tbs[0]*1e6
+let boost_charge_19na_pc = qcts[3]*1e12
+let boost_19na_us = tbs[3]*1e6
+echo boost_charge_pc = $&boost_charge_pc
+echo dac_charge_pc = $&dac_charge_pc
+echo vsat_charge_pc = $&vsat_charge_pc
+echo boost_us = $&boost_us
+echo boost_charge_19na_pc = $&boost_charge_19na_pc
+echo boost_19na_us = $&boost_19na_us
 .endc
 .end
