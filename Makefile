@@ -14,7 +14,7 @@ all: rtl lint
 # Tools the project imports
 deps:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
-	@for tool in ngspice iverilog verilator $(SIGNOFF); do \
+	@for tool in ngspice iverilog verilator openvaf $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # Sequencer

@@ -8,6 +8,7 @@ and prints code, error_pct and power_uw with each of its parts."""
 import argparse
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 
@@ -16,7 +17,6 @@ import skim_trim
 import spicelog
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # Bench conditions (architecture, Conditions)
 V_RST = 0.6
@@ -30,30 +30,42 @@ PACKET_TRIM = 8
 # Absolute time of posedge k: the clock starts low for half a period
 T = conversion.CLOCK_PERIOD
 
+# Power-up: supplies ramp from zero, then the sequencer is held in reset (the
+# CTIA shorted, the counter cleared) until the shared bias has settled.
+RAMP = 1e-6
+SETTLE = 400e-6
+
 
 def posedge(k):
-    return (k + 0.5) * T
+    """Absolute time of the rising clock edge of clock k of the frame."""
+    return SETTLE + (k + 0.5) * T
 
 
 FRAME_END = posedge(344)
 CLOCK_FILE = "clock.txt"
+EDGE = 20e-9
+TSTEP = "0.5u"
 
 
 def clock_events():
-    """d_source lines: time, CLK, RST_N. RST_N pulses low over clock 0."""
+    """d_source lines: time, CLK, RST_N. RST_N falls after time zero and rises
+    inside clock 0's low half; the clock starts at the end of the settling."""
+    release = SETTLE + 1.25 * T
     lines = ["0 0s 1s", "2e-9 0s 0s"]
-    time = T / 2
+    time = posedge(0)
     level = 1
     while time < FRAME_END + T:
-        reset = "0s" if time < 1.25 * T else "1s"
-        lines.append(f"{time:.9g} {level}s {reset}")
-        if abs(time - T) < 1e-12:
-            lines.append(f"{1.25 * T:.9g} {level}s 1s")
+        if time > release and lines[-1].split()[2] == "0s":
+            lines.append(f"{release:.9g} {1 - level}s 1s")
+        lines.append(f"{time:.9g} {level}s {'0s' if time < release else '1s'}")
         time += T / 2
         level ^= 1
     return "\n".join(lines) + "\n"
-EDGE = 20e-9
-RAMP = 1e-6
+
+
+# Phases of the frame for the timepoint count: name, first and last posedge
+PHASES = (("reset", 0, 4), ("stage1", 4, 261), ("shift1", 261, 268),
+          ("stage2", 268, 333), ("shift2", 333, 344))
 
 
 def threshold_pwl():
@@ -84,19 +96,26 @@ def deck(corner, high_range, trim_code, sequencer):
     vdd = corner["vdd"]
     vddd = corner["vddd"]
     trim_bits = "\n".join(
-        f"Vskt{index} skt{index}_s 0 {vddd if trim_code >> index & 1 else 0}\n"
+        f"Vskt{index} skt{index}_s 0 pwl(0 0 {RAMP} {vddd if trim_code >> index & 1 else 0})\n"
         f"Rskt{index} skt{index}_s skt{index} 1k"
         for index in range(5))
     packet_bits = "\n".join(
-        f"Vpkt{index} pkt{index}_s 0 {vddd if PACKET_TRIM >> index & 1 else 0}\n"
+        f"Vpkt{index} pkt{index}_s 0 pwl(0 0 {RAMP} {vddd if PACKET_TRIM >> index & 1 else 0})\n"
         f"Rpkt{index} pkt{index}_s pkt{index} 1k"
         for index in range(4))
+    phases = "\n".join(
+        f"let n_{name} = mean(time ge {posedge(first):.9g} and time lt {posedge(last):.9g})"
+        f" * length(time)\necho \"timepoints_{name} = $&n_{name}\""
+        for name, first, last in PHASES)
     return f"""* conv: whole transistor conversion
 .include {corner['header']}
 .include {corner['netlist']}
-.include {os.environ['PDK_ROOT']}/{STDCELL}
 .include {ROOT}/cells/pixel.spice
-.options method=gear reltol=1e-4
+.include {ROOT}/benches/ibias.inc
+
+* Gear, because the trapezoidal rule rings on the stiff quiet nodes: VDS of
+* the on devices of idle gates changes sign at every step under trap.
+.options method=gear
 
 * Supplies, each its own source for the power count, ramped up from zero
 Vvdda    vdda    0 pwl(0 0 {RAMP} {vdd})
@@ -115,24 +134,40 @@ aclk     [clk_d rstn_d] clock_reset
 * Sequencer in d_cosim
 aseq     [clk_d rstn_d] [rst_d int_d cmp_d xfr_d cnt_d stg_d clr_d shift_d sck_d frame_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["{sequencer}"]
-aout     [rst_d int_d cmp_d xfr_d cnt_d stg_d clr_d shift_d sck_d] [rst_a int_a cmp_a xfr_a cnt_a stg_a clr_a shift_a sck_a] bridge_out
-.model bridge_out dac_bridge out_low=0 out_high={vddd} t_rise=2n t_fall=2n
 
-* Row and column buffers, the kit's cells
-Xbrst    rst     rst_a   vddd_c 0 sg13g2_buf_2
-Xbint    int     int_a   vddd_c 0 sg13g2_buf_2
-Xbcmp    cmp     cmp_a   vddd_c 0 sg13g2_buf_2
-Xbxfr    xfr     xfr_a   vddd_c 0 sg13g2_buf_2
-Xbcnt    cnt     cnt_a   vddd_c 0 sg13g2_buf_2
-Xbstg    stg     stg_a   vddd_c 0 sg13g2_buf_2
-Xbclr    clr     clr_a   vddd_c 0 sg13g2_buf_2
-Xbshift  shift   shift_a vddd_c 0 sg13g2_buf_2
-Xbsck    sck     sck_a   vddd_c 0 sg13g2_buf_2
+* Bridges, standing in for the sequencer's output cells
+* Before the sequencer's reset the outputs are unknown. RST and CLR read high
+* then and the rest low, the reset state.
+aoutl    [int_d cmp_d xfr_d cnt_d stg_d shift_d sck_d] [int_a cmp_a xfr_a cnt_a stg_a shift_a sck_a] bridge_low
+aouth    [rst_d clr_d] [rst_a clr_a] bridge_high
+.model bridge_low dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=2n t_fall=2n
+.model bridge_high dac_bridge out_low=0 out_high={vddd} out_undef={vddd} t_rise=2n t_fall=2n
 
-* Column drivers for the 3.3 V controls
-Xdrst    vddd_c vdda_c 0 rst rsth coldrv
-Xdint    vddd_c vdda_c 0 int inth coldrv
-Xdcmp    vddd_c vdda_c 0 cmp cmph coldrv
+* Column drivers, 3.3 V lines
+Xdrst    vddd_c vdda_c 0 rst_a rsth coldrv
+Xdint    vddd_c vdda_c 0 int_a inth coldrv
+Xdcmp    vddd_c vdda_c 0 cmp_a cmph coldrv
+
+* Column drivers, 1.2 V lines
+Xbcmp    vddd_c 0 cmp_a   cmp   rowbuf
+Xbxfr    vddd_c 0 xfr_a   xfr   rowbuf
+Xbcnt    vddd_c 0 cnt_a   cnt   rowbuf
+Xbstg    vddd_c 0 stg_a   stg   rowbuf
+Xbclr    vddd_c 0 clr_a   clr   rowbuf
+Xbshift  vddd_c 0 shift_a shift rowbuf
+Xbsck    vddd_c 0 sck_a   sck   rowbuf
+
+* Column lines: 1 pF of wire and the other 255 cells' gates, estimated
+Clrsth   rsth    0 3p
+Clinth   inth    0 3p
+Clcmph   cmph    0 3p
+Clcmp    cmp     0 5p
+Clxfr    xfr     0 5p
+Clcnt    cnt     0 6p
+Clstg    stg     0 5p
+Clclr    clr     0 8p
+Clshift  shift   0 12p
+Clsck    sck     0 7p
 
 * References through 1 kOhm and 2 pF of line
 Vrst     vrst_s  0 pwl(0 0 {RAMP} {V_RST})
@@ -144,7 +179,9 @@ Csat     vsat    0 2p
 Vth      vth_s   0 pwl({threshold_pwl()})
 Rth      vth_s   vth 1k
 Cth      vth     0 2p
-Vdetcom  detcom  0 pwl(0 0 {RAMP} {V_DETCOM})
+Vdetcom  detcom_s 0 pwl(0 0 {RAMP} {V_DETCOM})
+Rdetcom  detcom_s detcom 1k
+Cdetcom  detcom  0 2p
 
 * Detector: bolometer and signal
 Rbolo    det     detcom 10Meg
@@ -152,12 +189,10 @@ Cbolo    det     detcom 50f
 Isig     det     detcom {SIGNAL[high_range]}
 
 * Shared bias from IBIAS
-Ibias    vdda_b  ibias  1u
-Rbiasout vdda_b  ibias  100Meg
-Xbias    vdda_b  0 ibias vbp vcp vcn vbn vskp vskc bias
+Xbias    vdda_b vddsk 0 ibias vbp vcp vcn vbn vskp vskc bias
 
 * Static pins
-Vhir     hir_s   0 {vddd if high_range else 0}
+Vhir     hir_s   0 pwl(0 0 {RAMP} {vddd if high_range else 0})
 Rhir     hir_s   hir 1k
 {trim_bits}
 {packet_bits}
@@ -169,15 +204,20 @@ Cdout    dout    0 5f
 
 .control
 set num_threads=1
-save v(dout) v(xpix.vout) vvdda#branch vvddd#branch vbias#branch vdrva#branch vdrvd#branch
-tran 500n {FRAME_END:.9g} uic
+save v(dout) v(xpix.vout) v(vskp) vvdda#branch vvddd#branch vbias#branch vdrva#branch vdrvd#branch
+tran {TSTEP} {FRAME_END:.9g} uic
 {sample_lines()}
 meas tran i_cell_vdda avg vvdda#branch from={posedge(0):.9g} to={FRAME_END:.9g}
 meas tran i_cell_vddd avg vvddd#branch from={posedge(0):.9g} to={FRAME_END:.9g}
 meas tran i_bias_vdda avg vbias#branch from={posedge(0):.9g} to={FRAME_END:.9g}
 meas tran i_driver_vdda avg vdrva#branch from={posedge(0):.9g} to={FRAME_END:.9g}
 meas tran i_driver_vddd avg vdrvd#branch from={posedge(0):.9g} to={FRAME_END:.9g}
+meas tran vskp_start find v(vskp) at={posedge(0):.9g}
+meas tran vskp_end find v(vskp) at={FRAME_END:.9g}
 meas tran vout_residue find v(xpix.vout) at={posedge(261):.9g}
+let n_frame = length(time)
+echo "timepoints = $&n_frame"
+{phases}
 .endc
 .end
 """
@@ -227,18 +267,23 @@ def main(argv=None):
     corner = corner_from_environment()
     workdir = corner["dir"]
 
-    trim_deck = workdir / "skim_trim.sp"
-    skim_trim.write_deck(str(trim_deck), corner["header"], corner["netlist"])
-    trim_code, residual = skim_trim.pick_code(skim_trim.parse_residuals(run_ngspice(trim_deck)))
+    trim_code, residual_na, untrimmed_na = skim_trim.trim(corner, workdir)
     print(f"skim_code = {trim_code}")
-    print(f"skim_residual_na = {residual * 1e9:.4f}")
+    print(f"skim_residual_na = {residual_na:.4f}")
+    print(f"skim_untrimmed_na = {untrimmed_na:.4f}")
 
     sequencer = build_sequencer(workdir)
     (workdir / CLOCK_FILE).write_text(clock_events())
     deck_path = workdir / "conv.sp"
     deck_path.write_text(deck(corner, args.hirange, trim_code, sequencer.name))
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = run_ngspice(deck_path)
+    cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
     figures = spicelog.read_figures(log)
+    counts = spicelog.require(figures, ["timepoints"] + [f"timepoints_{name}" for name, _, _ in PHASES])
+    print(f"frame_cpu_s = {cpu_seconds:.1f}")
+    for name, value in counts.items():
+        print(f"{name} = {value:.0f}")
 
     names = [f"dout_{k}" for k in conversion.PACKET_CLOCKS + conversion.RAMP_CLOCKS]
     levels = spicelog.require(figures, names)

@@ -14,6 +14,11 @@ T = conversion.CLOCK_PERIOD
 OUTPUTS = ("rst", "int", "cmp", "xfr", "cnt", "stg", "clr", "shift", "sck")
 
 
+def frame_posedge(k):
+    """Posedge k of this bench, whose clock starts at time zero."""
+    return conv.posedge(k) - conv.SETTLE
+
+
 def run_sequencer(folder):
     binary = folder / "seq_events.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "benches" / "seq_events.sv"),
@@ -39,27 +44,27 @@ def edges(events, name, level):
 
 def test_integration_lasts_exactly_256_clocks(events):
     rise, fall = edges(events, "int", "1s")[0], edges(events, "int", "0s")[0]
-    assert rise == pytest.approx(conv.posedge(3.5), abs=1e-9)
+    assert rise == pytest.approx(frame_posedge(3.5), abs=1e-9)
     assert fall - rise == pytest.approx(256 * T, abs=1e-9)
 
 
 def test_reset_falls_half_a_clock_before_vth_moves(events):
-    assert edges(events, "rst", "0s")[0] == pytest.approx(conv.posedge(3.5), abs=1e-9)
+    assert edges(events, "rst", "0s")[0] == pytest.approx(frame_posedge(3.5), abs=1e-9)
 
 
 def test_compares_on_posedges_of_both_stages(events):
     compares = edges(events, "cmp", "1s")
     assert len(compares) == 256 + 64
-    assert compares[0] == pytest.approx(conv.posedge(5), abs=1e-9)
-    assert compares[255] == pytest.approx(conv.posedge(260), abs=1e-9)
-    assert compares[256] == pytest.approx(conv.posedge(269), abs=1e-9)
+    assert compares[0] == pytest.approx(frame_posedge(5), abs=1e-9)
+    assert compares[255] == pytest.approx(frame_posedge(260), abs=1e-9)
+    assert compares[256] == pytest.approx(frame_posedge(269), abs=1e-9)
 
 
 def test_serial_clocks_follow_the_sample_points(events):
     clocks = edges(events, "sck", "1s")
     assert len(clocks) == 7 + 6
-    assert clocks[0] == pytest.approx(conv.posedge(261.5), abs=1e-9)
-    assert clocks[7] == pytest.approx(conv.posedge(333.5), abs=1e-9)
+    assert clocks[0] == pytest.approx(frame_posedge(261.5), abs=1e-9)
+    assert clocks[7] == pytest.approx(frame_posedge(333.5), abs=1e-9)
 
 
 def test_every_output_is_known_after_reset(events):
