@@ -13,26 +13,17 @@ counter bench: two frames of counts, saturation, stop and MSB-first reads
 * supply
 VDDD      vddd     0        {vddd}
 
-* clock and the sequencer's output gates, CNT = CLK low and count phase
-VCLK      clk      0        pulse(0 {vddd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})
-VCNTB     cntbs    0        pwl(0 {vddd}
-+   {5*tclk} {vddd}  {5*tclk+tedge} 0  {261*tclk} 0  {261*tclk+tedge} {vddd}
-+   {269*tclk} {vddd}  {269*tclk+tedge} 0  {333*tclk} 0  {333*tclk+tedge} {vddd}
-+   {frame+5*tclk} {vddd}  {frame+5*tclk+tedge} 0  {frame+261*tclk} 0  {frame+261*tclk+tedge} {vddd}
-+   {frame+269*tclk} {vddd}  {frame+269*tclk+tedge} 0  {frame+333*tclk} 0  {frame+333*tclk+tedge} {vddd})
-VSHB      shiftbs  0        pwl(0 {vddd}
-+   {261*tclk} {vddd}  {261*tclk+tedge} 0  {268*tclk} 0  {268*tclk+tedge} {vddd}
-+   {333*tclk} {vddd}  {333*tclk+tedge} 0  {339*tclk} 0  {339*tclk+tedge} {vddd}
-+   {frame+261*tclk} {vddd}  {frame+261*tclk+tedge} 0  {frame+268*tclk} 0  {frame+268*tclk+tedge} {vddd}
-+   {frame+333*tclk} {vddd}  {frame+333*tclk+tedge} 0  {frame+339*tclk} 0  {frame+339*tclk+tedge} {vddd})
-XCNTNA    cntg     clk      0        0     sg13_hv_nmos  w=2u l=0.45u
-XCNTNB    cntg     cntbs    0        0     sg13_hv_nmos  w=2u l=0.45u
-XCNTPA    cntp     clk      vddd     vddd  sg13_hv_pmos  w=8u l=0.45u
-XCNTPB    cntg     cntbs    cntp     vddd  sg13_hv_pmos  w=8u l=0.45u
-XSCKNA    sckg     clk      0        0     sg13_hv_nmos  w=2u l=0.45u
-XSCKNB    sckg     shiftbs  0        0     sg13_hv_nmos  w=2u l=0.45u
-XSCKPA    sckp     clk      vddd     vddd  sg13_hv_pmos  w=8u l=0.45u
-XSCKPB    sckg     shiftbs  sckp     vddd  sg13_hv_pmos  w=8u l=0.45u
+* count and shift clocks, the sequencer's CLK-low strobes
+* Each window is one pulse train of its own, and the trains add in series, so
+* CNT and SCK come from sources with no gate of the bench in their path.
+VCNT1     cnts     cnt2s    pulse(0 {vddd} {5.5*tclk}         {tedge} {tedge} {tclk/2-tedge} {tclk} 256)
+VCNT2     cnt2s    cnt3s    pulse(0 {vddd} {269.5*tclk}       {tedge} {tedge} {tclk/2-tedge} {tclk} 64)
+VCNT3     cnt3s    cnt4s    pulse(0 {vddd} {frame+5.5*tclk}   {tedge} {tedge} {tclk/2-tedge} {tclk} 256)
+VCNT4     cnt4s    0        pulse(0 {vddd} {frame+269.5*tclk} {tedge} {tedge} {tclk/2-tedge} {tclk} 64)
+VSCK1     scks     sck2s    pulse(0 {vddd} {261.5*tclk}       {tedge} {tedge} {tclk/2-tedge} {tclk} 7)
+VSCK2     sck2s    sck3s    pulse(0 {vddd} {333.5*tclk}       {tedge} {tedge} {tclk/2-tedge} {tclk} 6)
+VSCK3     sck3s    sck4s    pulse(0 {vddd} {frame+261.5*tclk} {tedge} {tedge} {tclk/2-tedge} {tclk} 7)
+VSCK4     sck4s    0        pulse(0 {vddd} {frame+333.5*tclk} {tedge} {tedge} {tclk/2-tedge} {tclk} 6)
 
 * levels, as the sequencer's registers give them
 VSHIFT    shifts   0        pwl(0 0
@@ -60,17 +51,26 @@ VD        ds       0        pwl(0 0
 +   {frame+81.25*tclk} 0  {frame+81.25*tclk+tedge} {vddd}  {frame+145.25*tclk} {vddd}  {frame+145.25*tclk+tedge} 0
 +   {frame+269.25*tclk} 0  {frame+269.25*tclk+tedge} {vddd}  {frame+333.25*tclk} {vddd}  {frame+333.25*tclk+tedge} 0)
 
-* source impedance and line of every input
-RCNT      cntg     cnt      1k
-CCNT      cnt      0        20f
-RSCK      sckg     sck      1k
-CSCK      sck      0        20f
-RSHIFT    shifts   shift    1k
-CSHIFT    shift    0        20f
-RSTG      stgs     stg      1k
-CSTG      stg      0        20f
-RCLR      clrs     clr      1k
-CCLR      clr      0        20f
+* sequencer outputs through 1 kOhm into the row drivers
+RCNT      cnts     cnta     1k
+RSCK      scks     scka     1k
+RSHIFT    shifts   shifta   1k
+RSTG      stgs     stga     1k
+RCLR      clrs     clra     1k
+XBCNT     vddd 0 cnta   cnt   rowbuf
+XBSCK     vddd 0 scka   sck   rowbuf
+XBSHIFT   vddd 0 shifta shift rowbuf
+XBSTG     vddd 0 stga   stg   rowbuf
+XBCLR     vddd 0 clra   clr   rowbuf
+
+* row lines, 1 pF of wire and the other 255 cells' gates, estimated
+CLCNT     cnt      0        6p
+CLSCK     sck      0        7p
+CLSHIFT   shift    0        12p
+CLSTG     stg      0        5p
+CLCLR     clr      0        8p
+
+* decision, from a source through 1 kOhm as the decision latch gives it
 RD        ds       d        1k
 CD        d        0        5f
 

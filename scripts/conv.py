@@ -27,7 +27,6 @@ RAMP_STEP = 2.0 / 128
 SIGNAL = {1: 10e-9, 0: 2.5e-9}
 PACKET_TRIM = 8
 
-# Absolute time of posedge k: the clock starts low for half a period
 T = conversion.CLOCK_PERIOD
 
 # Power-up: supplies ramp from zero, then the sequencer is held in reset (the
@@ -68,7 +67,7 @@ PHASES = (("reset", 0, 4), ("stage1", 4, 261), ("shift1", 261, 268),
           ("stage2", 268, 333), ("shift2", 333, 344))
 
 
-def threshold_pwl():
+def threshold_points():
     """VTH: VRST in reset, VMID in stage 1, then the 64-step ramp."""
     points = [(0.0, 0.0), (RAMP, V_RST), (posedge(4), V_RST), (posedge(4) + EDGE, V_MID),
               (posedge(261), V_MID), (posedge(261) + EDGE, V_RST)]
@@ -81,8 +80,20 @@ def threshold_pwl():
     points.append((posedge(333), level))
     points.append((posedge(333) + EDGE, V_RST))
     points.append((FRAME_END, V_RST))
-    points = [(time, value) for time, value in points if time <= FRAME_END]
-    return " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
+    return [(time, value) for time, value in points if time <= FRAME_END]
+
+
+def pwl(points):
+    """PWL source text of (time, value) points."""
+    return "pwl(" + " ".join(f"{time:.12g} {value:.9g}" for time, value in points) + ")"
+
+
+def threshold_pwl():
+    return " ".join(f"{time:.9g} {value:.9g}" for time, value in threshold_points())
+
+
+def ramp(level):
+    return [(0.0, 0.0), (RAMP, level)]
 
 
 def sample_lines():
@@ -92,44 +103,11 @@ def sample_lines():
     return "\n".join(lines)
 
 
-def deck(corner, high_range, trim_code, sequencer):
-    vdd = corner["vdd"]
-    vddd = corner["vddd"]
-    trim_bits = "\n".join(
-        f"Vskt{index} skt{index}_s 0 pwl(0 0 {RAMP} {vddd if trim_code >> index & 1 else 0})\n"
-        f"Rskt{index} skt{index}_s skt{index} 1k"
-        for index in range(5))
-    packet_bits = "\n".join(
-        f"Vpkt{index} pkt{index}_s 0 pwl(0 0 {RAMP} {vddd if PACKET_TRIM >> index & 1 else 0})\n"
-        f"Rpkt{index} pkt{index}_s pkt{index} 1k"
-        for index in range(4))
-    phases = "\n".join(
-        f"let n_{name} = mean(time ge {posedge(first):.9g} and time lt {posedge(last):.9g})"
-        f" * length(time)\necho \"timepoints_{name} = $&n_{name}\""
-        for name, first, last in PHASES)
-    return f"""* conv: whole transistor conversion
-.include {corner['header']}
-.include {corner['netlist']}
-.include {ROOT}/cells/pixel.spice
-.include {ROOT}/benches/ibias.inc
-
-* Gear, because the trapezoidal rule rings on the stiff quiet nodes: VDS of
-* the on devices of idle gates changes sign at every step under trap.
-.options method=gear
-
-* Supplies, each its own source for the power count, ramped up from zero
-Vvdda    vdda    0 pwl(0 0 {RAMP} {vdd})
-Vvddd    vddd    0 pwl(0 0 {RAMP} {vddd})
-Vvddsk   vddsk   0 pwl(0 0 {RAMP} {vdd})
-Vbias    vdda_b  0 pwl(0 0 {RAMP} {vdd})
-Vdrva    vdda_c  0 pwl(0 0 {RAMP} {vdd})
-Vdrvd    vddd_c  0 pwl(0 0 {RAMP} {vddd})
-
-* Clock and reset of the sequencer, digital events only
+SEQUENCER = """* Clock and reset of the sequencer, digital events only
 * The clock reaches no transistor, so it is given as events: analog clock
 * edges would cost the solver a restart each without changing any node.
 aclk     [clk_d rstn_d] clock_reset
-.model clock_reset d_source input_file="{CLOCK_FILE}"
+.model clock_reset d_source input_file="{clock_file}"
 
 * Sequencer in d_cosim
 aseq     [clk_d rstn_d] [rst_d int_d cmp_d xfr_d cnt_d stg_d clr_d shift_d sck_d frame_d] sequencer
@@ -142,7 +120,39 @@ aoutl    [int_d cmp_d xfr_d cnt_d stg_d shift_d sck_d] [int_a cmp_a xfr_a cnt_a 
 aouth    [rst_d clr_d] [rst_a clr_a] bridge_high
 .model bridge_low dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=2n t_fall=2n
 .model bridge_high dac_bridge out_low=0 out_high={vddd} out_undef={vddd} t_rise=2n t_fall=2n
+"""
 
+
+def circuit(corner, high_range, trim_code, controls):
+    """The bench around the pixel, its sequencer given as `controls`."""
+    vdd = corner["vdd"]
+    vddd = corner["vddd"]
+    trim_bits = "\n".join(
+        f"Vskt{index} skt{index}_s 0 {pwl(ramp(vddd if trim_code >> index & 1 else 0))}\n"
+        f"Rskt{index} skt{index}_s skt{index} 1k"
+        for index in range(5))
+    packet_bits = "\n".join(
+        f"Vpkt{index} pkt{index}_s 0 {pwl(ramp(vddd if PACKET_TRIM >> index & 1 else 0))}\n"
+        f"Rpkt{index} pkt{index}_s pkt{index} 1k"
+        for index in range(4))
+    return f""".include {corner['header']}
+.include {corner['netlist']}
+.include {ROOT}/cells/pixel.spice
+.include {ROOT}/benches/ibias.inc
+
+* Gear, because the trapezoidal rule rings on the stiff quiet nodes: VDS of
+* the on devices of idle gates changes sign at every step under trap.
+.options method=gear
+
+* Supplies, each its own source for the power count, ramped up from zero
+Vvdda    vdda    0 {pwl(ramp(vdd))}
+Vvddd    vddd    0 {pwl(ramp(vddd))}
+Vvddsk   vddsk   0 {pwl(ramp(vdd))}
+Vbias    vdda_b  0 {pwl(ramp(vdd))}
+Vdrva    vdda_c  0 {pwl(ramp(vdd))}
+Vdrvd    vddd_c  0 {pwl(ramp(vddd))}
+
+{controls}
 * Column drivers, 3.3 V lines
 Xdrst    vddd_c vdda_c 0 rst_a rsth coldrv
 Xdint    vddd_c vdda_c 0 int_a inth coldrv
@@ -170,16 +180,16 @@ Clshift  shift   0 12p
 Clsck    sck     0 7p
 
 * References through 1 kOhm and 2 pF of line
-Vrst     vrst_s  0 pwl(0 0 {RAMP} {V_RST})
+Vrst     vrst_s  0 {pwl(ramp(V_RST))}
 Rrst     vrst_s  vrst 1k
 Crst     vrst    0 2p
-Vsat     vsat_s  0 pwl(0 0 {RAMP} {V_SAT})
+Vsat     vsat_s  0 {pwl(ramp(V_SAT))}
 Rsat     vsat_s  vsat 1k
 Csat     vsat    0 2p
-Vth      vth_s   0 pwl({threshold_pwl()})
+Vth      vth_s   0 {pwl(threshold_points())}
 Rth      vth_s   vth 1k
 Cth      vth     0 2p
-Vdetcom  detcom_s 0 pwl(0 0 {RAMP} {V_DETCOM})
+Vdetcom  detcom_s 0 {pwl(ramp(V_DETCOM))}
 Rdetcom  detcom_s detcom 1k
 Cdetcom  detcom  0 2p
 
@@ -192,7 +202,7 @@ Isig     det     detcom {SIGNAL[high_range]}
 Xbias    vdda_b vddsk 0 ibias vbp vcp vcn vbn vskp vskc bias
 
 * Static pins
-Vhir     hir_s   0 pwl(0 0 {RAMP} {vddd if high_range else 0})
+Vhir     hir_s   0 {pwl(ramp(vddd if high_range else 0))}
 Rhir     hir_s   hir 1k
 {trim_bits}
 {packet_bits}
@@ -201,7 +211,17 @@ Rhir     hir_s   hir 1k
 Xpix vdda vddsk vddd 0 det vrst vsat vth vbp vcp vcn vbn vskp vskc rsth inth cmph cmp
 + xfr cnt stg clr shift sck hir skt4 skt3 skt2 skt1 skt0 pkt3 pkt2 pkt1 pkt0 dout pixel
 Cdout    dout    0 5f
+"""
 
+
+def deck(corner, high_range, trim_code, sequencer):
+    controls = SEQUENCER.format(clock_file=CLOCK_FILE, sequencer=sequencer, vddd=corner["vddd"])
+    phases = "\n".join(
+        f"let n_{name} = mean(time ge {posedge(first):.9g} and time lt {posedge(last):.9g})"
+        f" * length(time)\necho \"timepoints_{name} = $&n_{name}\""
+        for name, first, last in PHASES)
+    return f"""* conv: whole transistor conversion
+{circuit(corner, high_range, trim_code, controls)}
 .control
 set num_threads=1
 save v(dout) v(xpix.vout) v(vskp) vvdda#branch vvddd#branch vbias#branch vdrva#branch vdrvd#branch

@@ -56,3 +56,44 @@ are from schematic simulations, at the typical corner unless a corner is named.
 | Skim noise 5.6 fC rms over T_INT | L 100 um mirrors | L 200 um PMOS and L 160 um NMOS mirrors: 3.96 fC (a .noise estimate) |
 | The counter bench printed "failures = 0" after its measures had failed | Unread bits were not counted | Bits that cannot be read count as failures |
 | The counter bench stops on "timestep too small" 1-5 us into its run, at an input node | Not found: gear and trap, looser and tighter tolerances, smaller steps, slower edges and direct drive were tried; reltol 1e-4 with abstol 1e-12 ran 4 us of a minimal deck | Open (pending); the same counter switched correctly in the first 12 clocks of the conversion |
+
+## 5. Changes of the second cut
+
+| failure | cause | fix |
+|---|---|---|
+| Phase margin fell from 64.9 to 58.5 deg in the high range | The benches loaded VOUT with C_CDS to ground; in the pixel C_CDS sits in series with the comparator's input, so VOUT sees far less load | Every CTIA bench loads VOUT with the comparator itself; 57.5 deg is the worst over three corners (limit 55) |
+| The skimming trim missed the CTIA's input offset | The trim held DET at an ideal VRST | The trim runs on the pixel's analog path with the CTIA in the loop and picks the code by the sign of VOUT's slope at zero signal, with C_eff from a known 2 nA drawn in the same run |
+| Skimming current 1.3 nA apart between trim and conversion | Two models of IBIAS | One Norton IBIAS in benches/ibias.inc, included by every deck |
+| The skimming reference sat on VDDA, the pixel's mirrors on VDDSK | The bias block's skimming diodes were on VDDA | The skimming reference devices sit on VDDSK; 10 mV between the supplies moves the residual by at most 0.0024 nA |
+| The bias bench read a false DET current of 0.16 to 0.6 nA that changed with reltol | Trapezoidal integration over long steps rang on the stiff bias nodes | Gear in that bench; it matches the operating point to 4e-5 nA and its settling time moves 0.04 % between reltol 1e-3 and 1e-4 |
+| The skimming current settles 11.5 ms after power-up | 256 cells' skim gates on VSKP and VSKC fed by 160 nA | The conversion bench holds reset while the bias settles; a start-up aid for the column is not built (pending) |
+| The counter bench's CNT gate stopped the run | The bench's own NOR had a series-PMOS midpoint held only by leakage while CLK was high | CNT, SCK and the other controls reach the counter through the pixel's row driver, as in the conversion bench; the bench still stops at the first toggle of bit 0 (see "The timestep stall") |
+| The low-range packet run stopped at 139 us | Attempts diverged where the midpoints of the DAC's series pull-ups (NTVM, NBOM) were held only by leakage during a packet | Not kept: with those stacks reordered so their midpoints stay tied to VDDA, the low range ran through at typical, but the high range's last-packet run stopped at 103 us and the low range at fast at 91 us, the stall moving with the trajectory |
+| The DAC drew about 20 pC from VDDA a packet, for 1 pC delivered | Its starved delay nodes ramp slowly through the restore inverters' crossing region | Open: starved and Schmitt restore stages were tried in scratch runs; both stopped on the timestep stall or failed their operating point |
+
+## 6. The timestep stall
+
+Every whole frame, and the counter, packet and comparator benches, stopped on
+"timestep too small" at a node that changes from run to run. The cause was found with
+scratch builds of the kit's PSP103 Verilog-A source (`openvaf`, diagnosis only; the
+kit's models are not edited and no figure comes from those builds).
+
+1. A Newton attempt diverges. The compiled PSP103 has no voltage limiting, so at a fast
+   edge an iterate can overshoot by hundreds of volts, and the junction and tunnelling
+   exponentials then overflow to non-finite values. A probe in the model shows the
+   first such iterate in the flop case and in the pixel deck.
+2. ngspice 45 then retries with an eighth of the step, but an OSDI device evaluates at
+   the solver's previous iterate, which is now the diverged one. The kit's own
+   built-in devices would predict from their state history instead. In the probed
+   flop, every retry down to a step of 6e-20 s starts from non-finite terminal
+   voltages, so a single diverged attempt ends the run (tests/test_stall_cases.py).
+
+This is why no option, tolerance or edge rate cured it, why `itl4` = 100 stops at the
+same instant as 10, and why any small change of the trajectory moves the stop.
+
+| failure | cause | fix |
+|---|---|---|
+| The kit's scan flop stops at 3 of 5 temperatures | In thin oxide, the source/drain partition of the gate-to-channel current (IGINV, the `x < 1e-3` switch of the series and exact forms) gives a wrong derivative where an on device's VDS settles through about 0.3 to 2 mV, and the attempt diverges | With the partition held at its series form in a scratch build, the flop ran at all 5 temperatures. The pixel's 1.2 V logic is now built of thick-oxide devices, which have no gate-channel current (IGINV = 0) and lower leakage at 70 C |
+| The thick-oxide pixel, the counter and the packet bench still stop | Diverging attempts at edges and during the supply ramp (stacked nodes held only by leakage, the bias block at low supply); any one of them is fatal, as above | None found in the design. The conv rows are listed as a simulator fault ('tool:'). A run of the same circuit in segments, each started from the node voltages at the last accepted timepoint of the one before, with the sequencer replayed from its RTL, reached 678 us (clock 22 of the frame) at typical, then a segment's own start failed; it is not kept |
+| The whole-frame operating point fails with every node non-finite | The same divergence during gmin and source stepping | The frame starts from zero with the supplies ramped over 1 us, and the sequencer holds reset for 400 us while the bias settles |
+| A run with voltage limiting added to the scratch model stopped at its first timepoint | Not found; the attempt was dropped | Open |
