@@ -113,12 +113,7 @@ let count = 0
 while count < {bits}
   let trial = chosen + bit
   alterparam skimcode = $&trial
-  reset
-  tran 0.1u {end} 0 1u
-  meas tran vstart find v(vout) at={start}
-  meas tran vstop find v(vout) at={stop}
-  let slope = (vstop - vstart) / {window}
-  echo "slope_trial_code_$&trial = $&slope"
+{trial_run}
   if slope >= 0
     let chosen = trial
   end
@@ -127,26 +122,26 @@ while count < {bits}
 end
 alterparam skimcode = $&chosen
 if chosen < 0.5
-  reset
-  tran 0.1u {end} 0 1u
-  meas tran vstart find v(vout) at={start}
-  meas tran vstop find v(vout) at={stop}
-  let slope = (vstop - vstart) / {window}
-  echo "slope_trial_code_$&chosen = $&slope"
+{zero_run}
 end
 {extra_runs}
 .endc
 .end
 """
 
-EXTRA_RUN = """alterparam {param} = {value}
-reset
+SLOPE_RUN = """reset
 tran 0.1u {end} 0 1u
 meas tran vstart find v(vout) at={start}
 meas tran vstop find v(vout) at={stop}
 let slope = (vstop - vstart) / {window}
-echo "slope_{name}_code_$&chosen = $&slope"
-alterparam {param} = 0"""
+echo "slope_{name}_code_$&{code} = $&slope"
+"""
+
+
+def slope_run(name, code, indent, window):
+    """One run at the current code, printing VOUT's slope over the window."""
+    text = SLOPE_RUN.format(name=name, code=code, **window)
+    return "\n".join(indent + line for line in text.splitlines())
 
 
 class TrimError(Exception):
@@ -174,7 +169,8 @@ def deck_text(header, netlist):
     window = dict(start=f"{T_START:.6g}", stop=f"{T_STOP:.6g}", end=f"{T_STOP + 1e-6:.6g}",
                   window=f"{T_STOP - T_START:.6g}")
     extra_runs = "\n".join(
-        EXTRA_RUN.format(param=param, value=value, name=name, **window)
+        f"alterparam {param} = {value}\n{slope_run(name, 'chosen', '', window)}\n"
+        f"alterparam {param} = 0"
         for name, param, value in (("cal", "ical", f"{CAL_CURRENT:.6g}"),
                                    ("vddsk_hi", "dsk", f"{VDDSK_OFFSET:.6g}"),
                                    ("vddsk_lo", "dsk", f"{-VDDSK_OFFSET:.6g}")))
@@ -184,7 +180,9 @@ def deck_text(header, netlist):
         vrst=f"{V_RST:.3f}", vsat=f"{V_SAT:.3f}", detcom=f"{V_DETCOM:.3f}",
         release=f"{T_RELEASE:.6g}", release_end=f"{T_RELEASE + 20e-9:.6g}",
         trim_sources=trim_sources, packet_sources=packet_sources,
-        top_bit=2 ** (BITS - 1), bits=BITS, extra_runs=extra_runs, **window)
+        top_bit=2 ** (BITS - 1), bits=BITS, extra_runs=extra_runs,
+        trial_run=slope_run("trial", "trial", "  ", window),
+        zero_run=slope_run("trial", "chosen", "  ", window), **window)
 
 
 def parse_slopes(text):
