@@ -61,18 +61,23 @@ IINJ 0  SC DC 0 AC {ia}
 .ends loopslice
 
 * supplies, range and packet state
+* Each slice has its own range and packet lines: a line shared by the two copies
+* would carry the voltage-injected copy's swing into the current-injected one
+* through gate and wiring capacitance, and read the margin low.
 VDD  VDDA 0 {vdd}
 VHR  HIR0 0 {hirange > 0.5 ? vdd : 0}
-RHR  HIR0 HIR 10k
+RHRV HIR0 HIRV 10k
+RHRI HIR0 HIRI 10k
 VPK  PK0  0 {pkon*vdd}
-RPK  PK0  PKh 10k
+RPKV PK0  PKV 10k
+RPKI PK0  PKI 10k
 
 * The bridge midpoints of the trim legs float while a packet is held, so
 * a 1e12 Ohm shunt on every node gives the operating point a solution.
 .options rshunt=1e12
 
-XV VDDA PKh HIR loopslice va=1 ia=0 vs={vset}
-XI VDDA PKh HIR loopslice va=0 ia=1 vs={vset}
+XV VDDA PKV HIRV loopslice va=1 ia=0 vs={vset}
+XI VDDA PKI HIRI loopslice va=0 ia=1 vs={vset}
 
 * six cases, worst phase margin
 .control

@@ -34,8 +34,16 @@ RCMP CMPh 0 10k
 RCRS CRSTh VDDG 10k
 XCMP VDDG 0 VOUTG VTHG VRST CMPh CRSTh Q QB cmp
 
+* A copy of one 40 nA tail unit, its drain held near TAIL (about 1.4 V): the
+* output branch is read from the supply current less seven such units, halved
+* between the two mirror branches, so it needs no device name inside the CTIA
+* (the drawn CTIA's extracted netlist renumbers its devices).
+VDU  VDDU 0 {vdd}
+XTU  TU   VBP VDDU VDDU sg13_hv_pmos w=1u l=8u
+VTU  TU   0   1.4
+
 .csparam vdd_value={vdd}
-.save i(voh) i(vdh) v(voutg) @n.xh.xqo.nsg13_hv_pmos[ids] @n.xh.xqm.nsg13_hv_pmos[ids]
+.save i(voh) i(vdh) i(vtu) v(voutg)
 
 .control
 set num_threads=1
@@ -46,15 +54,11 @@ let gmv = -deriv(i(voh))
 meas dc vbal when i(voh)=0
 meas dc gm find gmv when i(voh)=0
 meas dc iq find i(vdh) when i(voh)=0
-meas dc iout find @n.xh.xqo.nsg13_hv_pmos[ids] when i(voh)=0
-meas dc imir find @n.xh.xqm.nsg13_hv_pmos[ids] when i(voh)=0
+meas dc iunit find i(vtu) when i(voh)=0
 let gm_us = gm*1e6
 let iq_na = -iq*1e9
 let power_uw = -iq*vdd_value*1e6
-let branch_na = iout*1e9
-if imir < iout
-  let branch_na = imir*1e9
-end
+let branch_na = (-iq - 7*iunit)/2*1e9
 echo gm_us = $&gm_us
 echo iq_na = $&iq_na
 echo power_uw = $&power_uw

@@ -2,8 +2,8 @@
 * caps.spice  Integration and charge-removal capacitor array
 * ============================================================
 
-* Unit 62.5 fF (6.4 x 6.4 um); a ring of dummy units surrounds the
-* common-centroid block of C_INT and C_DAC in layout.
+* Unit 62.5 fF (6.4 x 6.4 um). C_INT, C_DAC and the compensation units
+* form one common-centroid block inside a ring of dummy units (CDM).
 
 .subckt caps S VOUT CX TP BP BH BL TI H0 H1 H2 H3 L0 L1 L2 L3 LM0 LM1 VRST VSS
 
@@ -67,5 +67,35 @@ CL3  TP  L3  cap_cmim w=1.773u l=1.773u  $ 5 fF
 * integration-gated legs, detector loss of an ordinary packet
 CIH  TI  BH  cap_cmim w=1.773u l=1.773u  $ 5 fF, 1 % of the high-range packet
 CIL  TI  BL  cap_cmim w=1.159u l=1.159u  $ 2.2 fF, 1.8 % of the low-range packet
+
+* dummy ring round the matched block, both plates on VSS
+CDM1   VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit, gives the outer units an inner unit's surroundings
+CDM2   VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM3   VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM4   VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM5   VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM6   VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM7   VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM8   VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM9   VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM10  VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM11  VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM12  VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM13  VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM14  VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM15  VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM16  VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM17  VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM18  VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM19  VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM20  VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM21  VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM22  VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM23  VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM24  VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM25  VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM26  VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM27  VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
+CDM28  VSS VSS  cap_cmim w=6.4u l=6.4u    $ shorted unit
 
 .ends caps

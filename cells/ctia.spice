@@ -1,6 +1,8 @@
 * ============================================================
 * ctia.spice  Folded-cascode CTIA with reset, steering and boost
 * ============================================================
+* Drawn by layout/ctia.py; the wiring capacitance comes from its
+* extraction, so no estimated wire load stands here.
 
 .subckt ctia VDDA VSS S DET VOUT VRST CX VBP VCP VCN VBN RSTh INTh HIRh BOOSTh
 
@@ -70,9 +72,5 @@ XI2  DET    INTb   VRST VSS  sg13_hv_nmos w=0.5u  l=0.45u  $ 40 nA at a few mV o
 XHN  CX     HIRh   VOUT VSS  sg13_hv_nmos w=0.5u  l=0.45u  $ transmission gate over 0.6 to 2.6 V
 XHP  CX     HIRb   VOUT VDDA sg13_hv_pmos w=1u    l=0.45u  $ transmission gate over 0.6 to 2.6 V
 XHR  CX     HIRb   VRST VSS  sg13_hv_nmos w=0.5u  l=0.45u  $ parks the section on VRST in the low range
-
-* estimated wire loads
-CWS  S      VSS    3f  $ estimated wire load
-CWO  VOUT   VSS    3f  $ estimated wire load
 
 .ends ctia

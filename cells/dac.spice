@@ -25,13 +25,22 @@ XIK2N  PKT2b  PKT2h  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, n
 XIK3P  PKT3b  PKT3h  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
 XIK3N  PKT3b  PKT3h  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
 
-* TP onto S, rise delayed about 0.2 us by a VBN-starved pull-down
+* Each delay node ramps on a starved current into the gates of a long, narrow
+* first restore stage, which draws at most 3 uA while the node crosses. Its
+* output edge is steep enough for a short second stage, and the third is a
+* minimum inverter with fast input edges. No stage feeds back, since the
+* kit's PSP103 has stopped on "timestep too small" in regenerating restores.
+
+* TP onto S, rise delayed about 0.13 us by a VBN-starved pull-down
 XDAP   RA     P      VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ fast reset of the delay node
 XDAN   RA     P      RAS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ switch of the starved pull-down
-XDAS   RAS    VBN    VSS  VSS  sg13_hv_nmos w=4u   l=8u    $ 160 nA, delay tracks the bias
-CDA    RA     VSS    cap_cmim w=3.599u l=3.599u     $ 20 fF, sets the delay
-XDAIP  tps    RA     VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ restores the edge
-XDAIN  tps    RA     VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ restores the edge
+XDAS   RAS    VBN    VSS  VSS  sg13_hv_nmos w=4u   l=8u    $ 160 nA into the restore's 20 fF of gate
+XDAIP  TA     RA     VDDA VDDA sg13_hv_pmos w=0.5u l=4u    $ long and narrow: 3 uA at most while RA crosses
+XDAIN  TA     RA     VSS  VSS  sg13_hv_nmos w=0.5u l=4u    $ long and narrow: 3 uA at most while RA crosses
+XDAUP  UA     TA     VDDA VDDA sg13_hv_pmos w=0.5u l=2u    $ second stage, 7 uA at most on TA's 20 ns edge
+XDAUN  UA     TA     VSS  VSS  sg13_hv_nmos w=0.5u l=2u    $ second stage, 7 uA at most on TA's 20 ns edge
+XDAOP  tps    UA     VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, fast input edges
+XDAON  tps    UA     VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, fast input edges
 
 * TP on VRST, break-before-make with TP onto S
 XNTVP1 NTVM   P      VDDA VDDA sg13_hv_pmos w=2u   l=0.45u $ series pull-up, doubled
@@ -42,18 +51,24 @@ XNTVN2 tpv    tps    VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum pull-down
 * BP pull-up enable, rise delayed after TP reaches S
 XDBP   RB     tps    VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ fast reset of the delay node
 XDBN   RB     tps    RBS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ switch of the starved pull-down
-XDBS   RBS    VBN    VSS  VSS  sg13_hv_nmos w=4u   l=8u    $ 160 nA, delay tracks the bias
-CDB    RB     VSS    cap_cmim w=3.599u l=3.599u     $ 20 fF, sets the delay
-XDBIP  bpu    RB     VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ restores the edge
-XDBIN  bpu    RB     VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ restores the edge
+XDBS   RBS    VBN    VSS  VSS  sg13_hv_nmos w=4u   l=8u    $ 160 nA into the restore's 20 fF of gate
+XDBIP  TB     RB     VDDA VDDA sg13_hv_pmos w=0.5u l=4u    $ long and narrow: 3 uA at most while RB crosses
+XDBIN  TB     RB     VSS  VSS  sg13_hv_nmos w=0.5u l=4u    $ long and narrow: 3 uA at most while RB crosses
+XDBUP  UB     TB     VDDA VDDA sg13_hv_pmos w=0.5u l=2u    $ second stage, 7 uA at most on TB's 20 ns edge
+XDBUN  UB     TB     VSS  VSS  sg13_hv_nmos w=0.5u l=2u    $ second stage, 7 uA at most on TB's 20 ns edge
+XDBOP  bpu    UB     VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, fast input edges
+XDBON  bpu    UB     VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, fast input edges
 
 * hold, fall delayed after TP leaves S
 XDCN   RC     tps    VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ fast set of the delay node
 XDCP   RC     tps    RCS  VDDA sg13_hv_pmos w=1u   l=0.45u $ switch of the starved pull-up
-XDCS   RCS    VBP    VDDA VDDA sg13_hv_pmos w=4u   l=8u    $ 160 nA, delay tracks the bias
-CDC    RC     VSS    cap_cmim w=3.599u l=3.599u     $ 20 fF, sets the delay
-XDCIP  hold   RC     VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ restores the edge
-XDCIN  hold   RC     VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ restores the edge
+XDCS   RCS    VBP    VDDA VDDA sg13_hv_pmos w=4u   l=8u    $ 160 nA into the restore's 20 fF of gate
+XDCIP  TC     RC     VDDA VDDA sg13_hv_pmos w=0.5u l=4u    $ long and narrow: 3 uA at most while RC crosses
+XDCIN  TC     RC     VSS  VSS  sg13_hv_nmos w=0.5u l=4u    $ long and narrow: 3 uA at most while RC crosses
+XDCUP  UC     TC     VDDA VDDA sg13_hv_pmos w=0.5u l=2u    $ second stage, 7 uA at most on TC's 20 ns edge
+XDCUN  UC     TC     VSS  VSS  sg13_hv_nmos w=0.5u l=2u    $ second stage, 7 uA at most on TC's 20 ns edge
+XDCOP  hold   UC     VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, fast input edges
+XDCON  hold   UC     VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, fast input edges
 
 * BP pull-down, only after TP has left S
 XNBDP1 NBDM   bpu    VDDA VDDA sg13_hv_pmos w=2u   l=0.45u $ series pull-up, doubled
@@ -62,6 +77,12 @@ XNBDN1 bpd    bpu    VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum pull-down
 XNBDN2 bpd    hold   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum pull-down
 
 * boost, from the packet edge until TP has left S
+* It lasts to XFR's falling edge. In the high range BP's 4 us ramp and the
+* CTIA's settling fill the half clock. In the low range S rings for about 5 us
+* after the ramp, and TP also carries the parked high-range section (BH on
+* VRST), so the packet moves by about 1 % of itself per microsecond of an
+* earlier release: ending it 2.5 or 3.7 us after the packet edge put four
+* packets 0.72 % over and 0.75 % under 4 C_DAC x 2 V at typical.
 XNBOP1 NBOM   P      VDDA VDDA sg13_hv_pmos w=2u   l=0.45u $ series pull-up, doubled
 XNBOP2 BOOSTb hold   NBOM VDDA sg13_hv_pmos w=2u   l=0.45u $ series pull-up, doubled
 XNBON1 BOOSTb P      VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum pull-down

@@ -214,8 +214,51 @@ Cdout    dout    0 5f
 """
 
 
-def deck(corner, high_range, trim_code, sequencer):
-    controls = SEQUENCER.format(clock_file=CLOCK_FILE, sequencer=sequencer, vddd=corner["vddd"])
+# The sequencer's outputs in the order seq_events.sv writes them, and the analog
+# node each drives in the bench
+OUTPUTS = ("rst", "int", "cmp", "xfr", "cnt", "stg", "clr", "shift", "sck")
+BRIDGE_EDGE = 2e-9
+
+
+def replayed_controls(events_text, vddd):
+    """PWL sources for the sequencer's outputs, from its own RTL run in Icarus
+    (benches/seq_events.sv), delayed by SETTLE and with the bridges' 2 ns edges.
+    Before its first event each output holds its reset level."""
+    rows = [line.split() for line in events_text.splitlines() if line.strip()]
+    if not rows:
+        raise ValueError("no sequencer events")
+    levels = {"1s": vddd, "0s": 0.0}
+    lines = ["* Sequencer outputs replayed from its RTL run, 2 ns edges"]
+    for index, name in enumerate(OUTPUTS):
+        try:
+            first = levels[rows[0][1 + index]]
+            points = [(0.0, first)]
+            value = first
+            for row in rows[1:]:
+                time = float(row[0]) + SETTLE
+                new = levels[row[1 + index]]
+                if new != value:
+                    points += [(time, value), (time + BRIDGE_EDGE, new)]
+                    value = new
+        except (KeyError, IndexError, ValueError) as bad:
+            raise ValueError(f"garbled sequencer event for {name}: {bad}") from None
+        lines.append(f"V{name}_seq {name}_a 0 {pwl(points)}")
+    return "\n".join(lines) + "\n"
+
+
+def run_sequencer_events(workdir):
+    """The sequencer's output events over one frame, from benches/seq_events.sv."""
+    binary = workdir / "seq_events.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "benches" / "seq_events.sv"),
+                    str(ROOT / "rtl" / "nyalux_seq.sv")], check=True)
+    subprocess.run(["vvp", "-n", str(binary)], cwd=workdir, check=True, capture_output=True)
+    return (workdir / "sequencer_events.txt").read_text()
+
+
+def deck(corner, high_range, trim_code, sequencer, controls=None):
+    if controls is None:
+        controls = SEQUENCER.format(clock_file=CLOCK_FILE, sequencer=sequencer,
+                                    vddd=corner["vddd"])
     phases = "\n".join(
         f"let n_{name} = mean(time ge {posedge(first):.9g} and time lt {posedge(last):.9g})"
         f" * length(time)\necho \"timepoints_{name} = $&n_{name}\""
@@ -276,56 +319,79 @@ def corner_from_environment():
         raise SystemExit(f"conv: {missing} is not set; run it as a signoff command bench")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--hirange", type=float,
-                        default=float(os.environ.get("SIGNOFF_HIRANGE", "nan")))
-    args = parser.parse_args(argv)
-    if args.hirange not in (0.0, 1.0):
-        raise SystemExit("conv: the range is not set to 0 or 1 (SIGNOFF_HIRANGE or --hirange)")
-    args.hirange = int(args.hirange)
-    corner = corner_from_environment()
-    workdir = corner["dir"]
-
+def convert(corner, high_range, workdir, replay=False):
+    """Skim trim, then one whole conversion; the figures in print order. With
+    `replay`, the sequencer's outputs come from its RTL run as PWL sources
+    in place of d_cosim."""
+    figures = {}
     trim_code, residual_na, untrimmed_na = skim_trim.trim(corner, workdir)
-    print(f"skim_code = {trim_code}")
-    print(f"skim_residual_na = {residual_na:.4f}")
-    print(f"skim_untrimmed_na = {untrimmed_na:.4f}")
+    figures["skim_code"] = trim_code
+    figures["skim_residual_na"] = residual_na
+    figures["skim_untrimmed_na"] = untrimmed_na
 
-    sequencer = build_sequencer(workdir)
-    (workdir / CLOCK_FILE).write_text(clock_events())
+    if replay:
+        controls = replayed_controls(run_sequencer_events(workdir), corner["vddd"])
+        text = deck(corner, high_range, trim_code, None, controls)
+    else:
+        sequencer = build_sequencer(workdir)
+        (workdir / CLOCK_FILE).write_text(clock_events())
+        text = deck(corner, high_range, trim_code, sequencer.name)
     deck_path = workdir / "conv.sp"
-    deck_path.write_text(deck(corner, args.hirange, trim_code, sequencer.name))
+    deck_path.write_text(text)
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = run_ngspice(deck_path)
-    cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
-    figures = spicelog.read_figures(log)
-    counts = spicelog.require(figures, ["timepoints"] + [f"timepoints_{name}" for name, _, _ in PHASES])
-    print(f"frame_cpu_s = {cpu_seconds:.1f}")
-    for name, value in counts.items():
-        print(f"{name} = {value:.0f}")
+    figures["frame_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
+    measured = spicelog.read_figures(log)
+    figures.update(spicelog.require(
+        measured, ["timepoints"] + [f"timepoints_{name}" for name, _, _ in PHASES]))
 
     names = [f"dout_{k}" for k in conversion.PACKET_CLOCKS + conversion.RAMP_CLOCKS]
-    levels = spicelog.require(figures, names)
+    levels = spicelog.require(measured, names)
     packets, ramp, code = conversion.code(
         [levels[f"dout_{k}"] for k in conversion.PACKET_CLOCKS],
         [levels[f"dout_{k}"] for k in conversion.RAMP_CLOCKS], corner["vddd"])
-    expected = conversion.formula_code(SIGNAL[args.hirange], args.hirange == 1)
+    expected = conversion.formula_code(SIGNAL[high_range], high_range == 1)
 
-    currents = spicelog.require(figures, ["i_cell_vdda", "i_cell_vddd", "i_bias_vdda",
-                                          "i_driver_vdda", "i_driver_vddd"])
+    currents = spicelog.require(measured, ["i_cell_vdda", "i_cell_vddd", "i_bias_vdda",
+                                           "i_driver_vdda", "i_driver_vddd"])
     power = conversion.power_parts(
         -currents["i_cell_vdda"] * corner["vdd"], -currents["i_cell_vddd"] * corner["vddd"],
         -currents["i_bias_vdda"] * corner["vdd"], -currents["i_driver_vdda"] * corner["vdd"],
         -currents["i_driver_vddd"] * corner["vddd"])
 
-    print(f"packets = {packets}")
-    print(f"ramp = {ramp}")
-    print(f"code = {code}")
-    print(f"code_formula = {expected:.2f}")
-    print(f"error_pct = {conversion.error_pct(code, expected):.3f}")
-    for name, value in power.items():
-        print(f"{name} = {value:.4f}")
+    figures["packets"] = packets
+    figures["ramp"] = ramp
+    figures["code"] = code
+    figures["code_formula"] = expected
+    figures["error_pct"] = conversion.error_pct(code, expected)
+    figures.update(power)
+    return figures
+
+
+def report(figures, prefix=""):
+    """`name = value` lines, integers as integers."""
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{prefix}{name} = {value}")
+        elif name.startswith("timepoints"):
+            print(f"{prefix}{name} = {value:.0f}")
+        else:
+            print(f"{prefix}{name} = {value:.4f}")
+
+
+def parse_range(value):
+    if value not in (0.0, 1.0):
+        raise SystemExit("conv: the range is not set to 0 or 1 (SIGNOFF_HIRANGE or --hirange)")
+    return int(value)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--hirange", type=float,
+                        default=float(os.environ.get("SIGNOFF_HIRANGE", "nan")))
+    args = parser.parse_args(argv)
+    corner = corner_from_environment()
+    report(convert(corner, parse_range(args.hirange), corner["dir"]))
     return 0
 
 

@@ -1,17 +1,13 @@
 # ============================================================================
 # test_sequencer_frame.py  Frame events of the sequencer RTL in Icarus
 # ============================================================================
-import pathlib
-import subprocess
-
 import pytest
 
 import conv
 import conversion
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 T = conversion.CLOCK_PERIOD
-OUTPUTS = ("rst", "int", "cmp", "xfr", "cnt", "stg", "clr", "shift", "sck")
+OUTPUTS = conv.OUTPUTS
 
 
 def frame_posedge(k):
@@ -20,11 +16,7 @@ def frame_posedge(k):
 
 
 def run_sequencer(folder):
-    binary = folder / "seq_events.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "benches" / "seq_events.sv"),
-                    str(ROOT / "rtl" / "nyalux_seq.sv")], check=True)
-    subprocess.run(["vvp", "-n", str(binary)], cwd=folder, check=True, capture_output=True)
-    return (folder / "sequencer_events.txt").read_text()
+    return conv.run_sequencer_events(folder)
 
 
 @pytest.fixture(scope="module")

@@ -8,11 +8,15 @@ one packet, is then converted by a 64-step single slope (lower 6 bits). The code
 D = 64 N + L with a seventh packet bit, so it stays exact to 8191. It runs at 240
 samples/s from an 82.6 kHz clock in two charge ranges (20.4 nA and 5.1 nA full scale).
 
-This is the first cut: every block is built as transistors and simulated on its own
-bench, and the conversion bench joins them with the sequencer in d_cosim. No whole
-transistor conversion finishes yet, because ngspice stops on "timestep too small" with
-the kit's compiled PSP103 models (section 6). Nothing is drawn yet. What is unmet or
-not built stands in `signoff/pending`.
+Every block is built as transistors and simulated on its own bench; the conversion
+bench joins them with the sequencer in d_cosim. The CTIA and the C_INT and C_DAC array
+are drawn by one KLayout script each, pass the kit's DRC and LVS, and are simulated from
+their extracted netlists wherever the pixel's benches use them; the comparator's
+drawing waits (section 5).
+No whole transistor conversion finishes with the kit's models: ngspice stops on
+"timestep too small" (section 6), so the conversion rows stand in `signoff/pending`
+with a reason starting 'tool:'. A stand-in on a scratch copy of the models runs the
+same bench and signs nothing. What is unmet or not built stands in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -41,13 +45,17 @@ shared by a column.
 ## 2. Quick start
 
 Two commands do all set-up on a fresh machine of this project's kind (ngspice with
-d_cosim, Icarus Verilog, Verilator, `openvaf` and the IHP kit under `PDK_ROOT` are part
-of the machine image; pytest is installed by the Makefile when it is missing).
+d_cosim, Icarus Verilog, Verilator, `openvaf`, KLayout and the IHP kit under `PDK_ROOT`
+are part of the machine image; pytest is installed by the Makefile when it is missing).
 
 | command | what it does |
 |---|---|
-| `make conv` | the main job: a skim trim, then one whole transistor conversion of 10 nA in the high range at the typical corner, read from DOUT (it stops on the timestep stall today) |
-| `make test` | builds the sequencer, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make conv` | the main job: a skim trim, then one whole transistor conversion of 10 nA in the high range at the typical corner, read from DOUT. With the kit's models it stops on the timestep stall (section 6) |
+| `make test` | builds the sequencer and the drawn blocks' GDS, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, runs the stand-in's head of the frame, and prints `signoff/pending` |
+
+Longer runs outside CI, whose results are recorded here: `make standin-frame` (a whole
+frame on the scratch models, about 85 CPU-minutes), `make standin-all` (every corner and
+range) and `make crossed` (each block's shortest bench at the crossed corners).
 
 The project needs `signoff`, the sign-off command installed on the machine. Only its
 last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that
@@ -55,10 +63,33 @@ failed is listed in `signoff/pending`, the one list of unmet rows and unbuilt pa
 
 ## 3. Results
 
-The table below gives each figure with the run that made it. All figures come from the
-schematic (no block is drawn yet, and the model is not built), from one `signoff run
-signoff/nyalux.toml` at three corners. Single benches are rerun with
-`signoff sim signoff/nyalux.toml BENCH --corner CORNER`.
+Each figure names the run that made it and whether it comes from the schematic or an
+extracted layout; nothing here comes from the model, which is not built. Single benches
+are rerun with `signoff sim signoff/nyalux.toml BENCH --corner CORNER`.
+
+**Drawn blocks**, `signoff run signoff/NAME.toml` (extracted, capacitance only):
+
+| configuration | row | limit | typical | slow | fast |
+|---|---|---|---|---|---|
+| ctia | ctia_alone.pm_deg, high / low range (deg) | >= 55 | 61.2 / 63.3 | 60.2 / 64.6 | 61.5 / 62.5 |
+| caps | caps_alone.ratio_error_pct, high / low range (%) | -2 to 2 | +0.181 / +0.234 | +0.195 / +0.236 | +0.164 / +0.233 |
+| cmp | cmp_alone.failures | 0 | not drawn in this cut (pending) | | |
+
+**Whole conversion.** With the kit's models no frame finishes (section 6). The
+stand-in (scratch models with swimpact = 0; signs nothing) ran one whole frame of the
+first cut, schematic, typical, high range, 10 nA, sequencer in d_cosim: code 1937
+(N = 30, L = 17) against 1983.5 from the transfer formula, error 2.35 %; power
+2.02 uW (cell VDDA 1.99, cell VDDD 0.003, bias share 0.002, driver share 0.017 uW),
+against the 1.5 uW row; 119,106 timepoints (stage 1: 93,394), 84.5 CPU-minutes
+(`make standin-frame` on the first cut). A frame is thus far from the 15-minute aim
+(FC2, pending). The head of the frame that CI runs (`make standin`: 40 clocks at
+typical, high range, with the drawn CTIA and array extracted) took 4 packets against
+4.42 due from the charge integrated, with the skim trimmed to 0.073 nA at code 16;
+14,228 timepoints, 10.7 CPU-minutes (run on this design before CI).
+
+**Pixel rows** of the last complete signoff run of the first cut (schematic, three
+corners), kept until the next run replaces them; the drawn CTIA and array now enter
+detnode, ctia_loop, skim_trim and the packet bench as extracted netlists:
 
 | row | figure | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|---|
@@ -69,6 +100,10 @@ signoff/nyalux.toml` at three corners. Single benches are rerun with
 | skim_untrimmed | residual at code 16 (nA) | reported | 0.066 | -0.036 | 0.116 | skim_trim |
 | conv_typical, conv_corners, power | whole conversion | <= 10 %, <= 25 %, <= 1.5 uW | stops (section 6) | stops | stops | conv |
 | inl, dnl, snr, model_match | model | | not built | | | model |
+
+With the drawn CTIA and array extracted, single runs at typical gave: detnode 0.175 /
+0.143 mV (low / high range), ctia_op gm
+3.43 uS, branch 44.4 nA, gain 82.2 dB.
 
 The block figures of the design review are listed below, from the same run. A packet
 run that stops leaves its figure blank; the low-range four-packet run stops at every
@@ -125,9 +160,9 @@ of thick-oxide devices (section 6).
 
 | block | ports | function |
 |---|---|---|
-| ctia | VDDA VSS S DET VOUT VRST CX VBP VCP VCN VBN RSTh INTh HIRh BOOSTh | PMOS-input folded cascode, reset T-switch, DET steering, range switch, boost legs |
-| caps | S VOUT CX TP BP BH BL TI H0..H3 L0..L3 LM0 LM1 VRST VSS | cap_cmim array: C_INT, C_DAC, trim legs, INT-gated leg, compensation |
-| dac | VDDA VSS S TP BP ... VRST VSAT VBP VBN PKh INTh HIRh PKT0h..PKT3h BOOSTh | two-phase packet transfer with current-limited BP and local ordering delays |
+| ctia | VDDA VSS S DET VOUT VRST CX VBP VCP VCN VBN RSTh INTh HIRh BOOSTh | PMOS-input folded cascode, reset T-switch, DET steering, range switch, boost legs, drawn |
+| caps | S VOUT CX TP BP BH BL TI H0..H3 L0..L3 LM0 LM1 VRST VSS | cap_cmim array: C_INT, C_DAC and compensation in common centroid inside a ring of dummies, trim legs, INT-gated legs, drawn |
+| dac | VDDA VSS S TP BP ... VRST VSAT VBP VBN PKh INTh HIRh PKT0h..PKT3h BOOSTh | two-phase packet transfer with current-limited BP, local ordering delays, and BOOST for the packet |
 | cmp | VDDA VSS VOUT VTH VRST CMPh RSTh Q QB | CDS capacitors and PMOS-input StrongARM |
 | skim | VDDSK VSS DET VSKP VSKC SKT4h..SKT0h | cascoded PMOS base and binary splitter legs, 0.2 nA step |
 | bias | VDDA VDDSK VSS IBIAS VBP VCP VCN VBN VSKP VSKC | shared mirrors from IBIAS, no self-biased loop, skimming reference on VDDSK |
@@ -138,13 +173,30 @@ of thick-oxide devices (section 6).
 | coldrv | VDDD VDDA VSS A Y | shared column driver for RST, INT and CMP |
 | rowbuf | VDDD VSS A Y | shared 1.2 V line driver for CMP, XFR, CNT, STG, CLR, SHIFT and SCK |
 
+The drawn core (one KLayout script each in `layout/`; `signoff run signoff/NAME.toml`,
+extracted, capacitance only):
+
+| block | matching | area (um2) | wiring (fF) | DRC | LVS |
+|---|---|---|---|---|---|
+| ctia | input pair 2 + 2 fingers A B B A in one well; sinks and mirrors side by side in one orientation | 4039 | 480 | 0 errors | match |
+| caps | 8 x 4 common-centroid block (C_INT low, C_INT high, compensation and C_DAC each centred) inside a ring of 28 dummies | 6237 | 344 | 0 errors | match |
+
+![ctia](docs/layout_ctia.png) ![caps](docs/layout_caps.png)
+
+The comparator was drawn as well, with a tail change that is not landed (design notes,
+section 8); it stays schematic in this cut.
+
 ## 6. Verification
 
 `signoff/nyalux.toml` includes the locked limits (`signoff/nyalux.limits.toml`, an
-exact copy) and adds the benches, the leaf cells, the design-review rows and the
-planted faults. `signoff/ctia.toml`, `signoff/cmp.toml` and `signoff/caps.toml` include
-the locked limits of the drawn blocks; they hold the schematic until the blocks are
-drawn. Every deck takes IBIAS from `benches/ibias.inc` (1 uA with 100 MOhm to ground).
+exact copy) and adds the benches, the leaf cells, the layout keys of the drawn core, the
+design-review rows, the mismatch rows and the planted faults. `signoff/ctia.toml`,
+`signoff/cmp.toml` and `signoff/caps.toml` include the locked limits of the drawn blocks
+(kind analog): the kit's KLayout DRC with zero errors, LVS, capacitance extraction and
+each block's own row (ctia_alone, caps_alone; cmp waits, pending). The GDS is built from
+`layout/NAME.py` by `make layout` and never committed; `docs/layout_NAME.png` are
+pictures of it, generated by `scripts/layout_png.py` (`make png`). Every deck takes
+IBIAS from `benches/ibias.inc` (1 uA with 100 MOhm to ground).
 
 The conversion bench `conv` (`scripts/conv.py`) trims the skimming source on the
 pixel's analog path (`scripts/skim_trim.py`: the CTIA, capacitor array, DAC and
@@ -156,23 +208,39 @@ each part (cell VDDA, cell VDDD, 1/256 of the bias block and of the drivers), it
 time and its timepoints phase by phase. The measurement code in `scripts/` has unit
 tests in `tests/`.
 
-No whole transistor conversion finishes. Every conv run of the last `signoff run`
-stopped on "timestep too small" within the first 19 us, during or just after the
-supply ramp. The cause was found with probed builds of the kit's PSP103 source
-(design notes, "The timestep stall"). The compiled model has no voltage limiting, so a
-Newton attempt at a fast edge can diverge to non-finite values, and ngspice 45 starts
-every smaller retry of an OSDI device from that diverged iterate, so one such attempt
-ends the run. `tests/test_stall_cases.py` keeps the smallest case (the kit's scan flop)
-and shows both halves. In thin oxide the divergence came from the gate-channel current
-partition, so the pixel's 1.2 V logic was rebuilt in thick oxide, which has no gate
-current; the thick-oxide frame, the counter, packet and comparator benches still stop.
-The conv rows stand in `signoff/pending` with a reason starting 'tool:'.
+**The timestep stall.** No whole transistor conversion finishes with the kit's models;
+every conv run stops within the first microseconds of the supply ramp. The cause was
+found with probed builds of the kit's PSP103 source (design notes, "The timestep
+stall"). The compiled model has no voltage limiting, so a Newton attempt can land
+volts off; in thick oxide the diverged attempt reaches a VDS of 6 V and more, where the
+sg13_hv card's impact-ionisation term (SWIMPACT) multiplies the drain current by more
+than one, and the iterate does not come back; ngspice 45 then starts every smaller
+retry of an OSDI device from that iterate, so one such attempt ends the run.
+`tests/test_stall_cases.py` keeps the smallest cases (the kit's scan flop, and the
+pixel's counter at power-up, `tests/cases/stall_counter_powerup.sp`) and shows each
+part. The conv rows, the counter bench, the low-range packet runs and some comparator
+runs stand in `signoff/pending` with a reason starting 'tool:' that names the term.
+
+**The stand-in.** `scripts/conv_standin.py` copies the kit's models into `build/`,
+sets swimpact = 0 on every MOS card of the copy and runs the conv bench's own code on
+it. It signs nothing: its figures are printed with the prefix `standin_` and no row
+reads them. Impact ionisation at the pixel's biases multiplies a drain current by
+less than about 1e-4. CI runs its short form (`make standin`: the head of the frame,
+40 clocks at typical in the high range, its packets counted against the charge
+integrated); a miss there passes CI only while `signoff/pending` lists it
+(`standin_head`), and a pass while it is listed fails, so the list stays true. The
+scratch copy removes the avalanche that makes a diverged attempt fatal, not the
+diverged attempts themselves: the stand-in can stop too, and in the counter bench a
+diverged step moved a latch with no input change (design notes).
 
 The frame's event times are checked by `tests/test_sequencer_frame.py`, which runs the
 sequencer RTL in Icarus through `benches/seq_events.sv`.
 
-The planted fault `tests/faults/caps_compensation_short.patch` leaves two of the eight
-compensation units; `ctia_loop` catches it.
+Planted faults: `tests/faults/caps_compensation_short.patch` leaves two of the eight
+compensation units, and `ctia_loop` catches it; `tests/faults/caps_centroid_unit_swapped.patch`
+types one C_INT unit of the common-centroid map on the wrong plate net, and LVS of the
+drawn array catches it.
 
 The design-review findings and the runs that show them are in the review table,
-"Nyalux review results".
+"Nyalux review results"; design failures with their causes and fixes are in "Nyalux
+design notes".

@@ -76,13 +76,21 @@ are from schematic simulations, at the typical corner unless a corner is named.
 Every whole frame, and the counter, packet and comparator benches, stopped on
 "timestep too small" at a node that changes from run to run. The cause was found with
 scratch builds of the kit's PSP103 Verilog-A source (`openvaf`, diagnosis only; the
-kit's models are not edited and no figure comes from those builds).
+kit's models are not edited and no signed figure comes from those builds).
 
-1. A Newton attempt diverges. The compiled PSP103 has no voltage limiting, so at a fast
-   edge an iterate can overshoot by hundreds of volts, and the junction and tunnelling
-   exponentials then overflow to non-finite values. A probe in the model shows the
-   first such iterate in the flop case and in the pixel deck.
-2. ngspice 45 then retries with an eighth of the step, but an OSDI device evaluates at
+1. A Newton attempt diverges. The compiled PSP103 has no voltage limiting, so at an
+   edge or during the supply ramp an iterate can land volts or hundreds of volts off.
+   A probe in the model shows such iterates in the flop case, in the counter at
+   power-up and in the pixel deck.
+2. In thick oxide, the diverged iterate meets the impact-ionisation term (SWIMPACT).
+   On the sg13_hv card its multiplication factor passes 1 at a VDS of about 6 V, so at
+   the diverged point the drain-to-bulk current exceeds the channel current and the
+   iterate does not come back. A probe of the multiplication shows it above 1, at a VDS
+   of 7 to 8 V, in the attempt that stalls the counter at power-up
+   (tests/test_stall_cases.py).
+   In thin oxide the same role is played by the source/drain partition of the
+   gate-to-channel current (IGINV).
+3. ngspice 45 then retries with an eighth of the step, but an OSDI device evaluates at
    the solver's previous iterate, which is now the diverged one. The kit's own
    built-in devices would predict from their state history instead. In the probed
    flop, every retry down to a step of 6e-20 s starts from non-finite terminal
@@ -94,6 +102,42 @@ same instant as 10, and why any small change of the trajectory moves the stop.
 | failure | cause | fix |
 |---|---|---|
 | The kit's scan flop stops at 3 of 5 temperatures | In thin oxide, the source/drain partition of the gate-to-channel current (IGINV, the `x < 1e-3` switch of the series and exact forms) gives a wrong derivative where an on device's VDS settles through about 0.3 to 2 mV, and the attempt diverges | With the partition held at its series form in a scratch build, the flop ran at all 5 temperatures. The pixel's 1.2 V logic is now built of thick-oxide devices, which have no gate-channel current (IGINV = 0) and lower leakage at 70 C |
-| The thick-oxide pixel, the counter and the packet bench still stop | Diverging attempts at edges and during the supply ramp (stacked nodes held only by leakage, the bias block at low supply); any one of them is fatal, as above | None found in the design. The conv rows are listed as a simulator fault ('tool:'). A run of the same circuit in segments, each started from the node voltages at the last accepted timepoint of the one before, with the sequencer replayed from its RTL, reached 678 us (clock 22 of the frame) at typical, then a segment's own start failed; it is not kept |
+| The thick-oxide pixel, the counter and the packet bench still stop | A diverged attempt (above) reaches VDS of 6 V and more, where the sg13_hv card's impact ionisation multiplies by more than one | None in the design: the smallest thick-oxide case is the counter powered up alone (tests/cases/stall_counter_powerup.sp), which stops 0.36 us in with the kit's models and runs to its end with swimpact = 0 in a scratch copy. With swimpact = 0 in a scratch copy, the whole frame ran with no stall (stand-in runs below). The conv rows stand in signoff/pending with a reason starting 'tool:' that names the term. The stand-in `make standin` (scripts/conv_standin.py) runs the conv bench's own code on that scratch copy; it signs nothing |
+| Bench source edges slowed from 5 ns to 200 ns did not cure the counter bench | The divergence does not need a fast edge: it starts at ordinary steps | The counter bench with 200 ns edges stopped at 48 us with the kit's models (against 454 us with 5 ns) |
+| The counter bench read 32 where 64 was due, on the scratch copy | At a CNT edge (88.5 clocks in), the solver moved the stop latch (STOP, STOPB) to its other state within one 1.2 ns step in which none of its inputs had moved: the same unlimited Newton step, now landing in the other state of a bistable pair instead of stalling | Open. The stand-in's codes are therefore checked against the transfer formula and read as a stand-in only; a latch that flips with no input change is a simulator artifact, not a design fault, and it is listed |
 | The whole-frame operating point fails with every node non-finite | The same divergence during gmin and source stepping | The frame starts from zero with the supplies ramped over 1 us, and the sequencer holds reset for 400 us while the bias settles |
+| A run in segments, each started from the node voltages at the last accepted point | Starting with `uic` leaves the models' internal nodes at zero, and the first step diverges; started from an operating point with the node voltages held (`.ic` without `uic`), each segment starts, but the kit's models stall again every 0.2 to 0.6 us during the supply ramp | Not kept as a stand-in: on the kit's models it does not pass the power-up |
 | A run with voltage limiting added to the scratch model stopped at its first timepoint | Not found; the attempt was dropped | Open |
+
+## 7. Plan budgets that are missed
+
+The architecture's budgets are a plan, not rows; three are missed. Each is held here
+against the row it serves (hand arithmetic from the architecture's figures and the runs
+named; no new simulation).
+
+| budget | missed by | what it serves | analysis |
+|---|---|---|---|
+| CTIA quiescent 1.0 uW | 1.21 uW at typical (ctia_op) | the power row, 1.5 uW for the whole pixel at typical | gm >= 3 uS at 70 C (DR7) needs about 280 nA of tail on sg13_hv PMOS in weak inversion, and the output branch >= 35 nA: 370 nA from 3.3 V is 1.22 uW, so the budget cannot be met with the DR7 figure kept. With the plan's other parts (boost 0.08, comparator and shifters 0.12, latch and counter 0.05, shared 0.05 uW) the pixel comes to 1.51 uW and the plan's 0.2 uW margin is spent; the DAC's crossing currents (about 0.5 uW at 10 nA, packet bench) come on top. The power row is therefore at risk and is judged by the whole conversion (pending) |
+| BOOST gm 25 uS | 13.1 uS at typical (ctia_op) | DR1 and DR3: the packet's charge taken in without S moving | shown by the packet rows it serves, not by gm: four packets 0.004 % (budget 0.5 %) and the last packet -0.037 % high and +0.112 % low (budget 0.3 %) at typical are met with the lower gm; the packet's growth with the signal (dr3_signal_packet) is the one row missed, and its cause is the boost's duration, not its gm (FC10) |
+| skimming noise 0.08 LSB rms | 0.25 LSB in the high range (a .noise estimate of the skim block, 3.96 fC over T_INT) | the SNR row, 72 dB at 19 nA (stretch 77 dB) | with the architecture's other parts (quantization 0.289, bolometer 0.10, CTIA 0.02, DAC 0.03, comparator 0.03 LSB) the total becomes sqrt(0.289^2 + 0.10^2 + 0.25^2 + 0.02^2 + 0.03^2 + 0.03^2) = 0.40 LSB in place of 0.32, and SNR = 20 log10(4047 / 0.40) = 80.1 dB in place of 82: the row and its stretch still hold with 8 dB and 3 dB to spare. The model (pending) is to confirm it with the .noise figures |
+
+## 8. The drawn core
+
+The CTIA and the capacitor array are drawn by one KLayout script each (layout/),
+checked by the kit's KLayout DRC and by LVS, and extracted with capacitance only
+(`signoff run` on signoff/ctia.toml and caps.toml). The comparator was drawn too (DRC
+0, LVS match, cmp_alone 0 failures extracted), but with the tail change below, which is
+not landed; its drawing waits with it.
+
+| failure | cause | fix |
+|---|---|---|
+| CTIA phase margin 51.8 deg extracted, high range, typical | FO and FM carry about 50 nA (1/gm about 0.7 MOhm), so their pole sits near the loop's unity frequency; long unit rows with tracks in alphabetical order gave FO-FM 34 fF of coupling and about 54 fF a node | Unit arrays as columns, FO, FM and TAIL kept inside one band, signal tracks alternating with quiet ones: FO and FM about 25-29 fF, margin 60.1-64.6 deg extracted (ctia_alone, three corners) |
+| The loop benches read the margin low | The two injection copies shared their range and packet lines; the voltage-injected copy's swing coupled into the current-injected one through gate and wiring capacitance (57.3 against 61.2 deg in ctia_alone, 58.5 against 61.4 in ctia_loop, typical, high range) | Each copy drives its own control lines through 10 kOhm, in ctia_alone and ctia_loop |
+| Capacitor array: VOUT-CX 50 fF and BH-BP 39 fF of coupling | Metal4 bottom-plate tracks ran the whole array under Metal5 | Metal2 tracks, each only as long as its row needs, VOUT kept off CX: 14.7 fF and 6.7 fF |
+| The array's packet charge read 0.35 % low in its bench | PWL drive edges: ngspice restarts with a backward-Euler step at each breakpoint, and the summed current no longer matched | Raised-cosine drives with no corner: the schematic figure agrees with the kit's capacitance formula within 0.01 % |
+| Comparator offset shift between VMID and the ramp's first step +24 to +34 mV extracted (about 2 LSB), against -5 mV on the schematic | The tail was a strong switch, so the input pair ran in strong inversion at a common-mode-dependent I/gm (about 0.3 V at VMID, 0.65 V at the ramp's first step); a charge imbalance on XP, XN, OP and ON (CKB coupled 1.27 fF to ON and 0.79 fF to OP) was referred to the input through that ratio and did not cancel between the stages | A current-limited tail (a small CKB switch at VDDA, then four always-on 0.30/5 um PMOS in series) and wider inputs (2 x 2.0/0.50 um a side) kept the pair near weak inversion at both levels: shift -0.5 to -0.75 mV extracted at three corners (cmp_alone), random shift about 3.8 mV one sigma (4 samples, typical, schematic). Not landed: in the pixel's benches this comparator raised detnode to 0.70 mV in the low range (limit 0.5, with the first-cut DAC), the operating points of detnode and skim_trim failed with it, the decision-latch bench missed once at fast, and the stand-in's head of the frame stopped twice at its tail's midpoint (xcmp.t1). The first-cut comparator stays, schematic, until the input kick on VOUT is bounded (pending) |
+| The comparator decided 0 for an input 128 mV high | At the default reltol the 2 ns decision was taken in 1 ns steps | Its benches set reltol 1e-4; the tighter 1e-5 runs stopped on the timestep stall, so 1e-4 is shown better than the default only |
+| A long tail device at the clock edge pulled TAIL to -3 V | A 20 um channel whose gate or source takes a 3.3 V step dumps its channel charge onto the far node in the quasi-static model | Long devices kept away from edges: the switch at VDDA, the limiter split into 5 um units between the switch and TAIL |
+| The comparator's first compare after a reset or a level change sits off its threshold | TAIL rests where the previous compare left it | Its bench scores only after two compares at the same level; in the pixel the first compare of each stage sees this, a term for the model |
+
+| The DAC drew about 20 pC from VDDA a packet (first cut), and the boost lasted all of XFR's high half | Slowly ramped delay nodes held restore inverters in their crossing region; BOOST ran from the packet edge until TP left S | Tried, not landed: current-limited restore stages and a packet cut short once BP settled. On the packet bench (typical) it met four packets, the last packet and the 19-against-1 nA packet in the high range (-0.097 %, +0.121 %, -0.092 %), but missed the last one in the low range (-0.150 %, limit 0.1 %), and it made the slow packet runs take over 25 CPU-minutes each, beyond CI's budget with the rest. The first-cut DAC stays (pending budget_dac_charge, dr3_signal_packet) |

@@ -28,16 +28,16 @@ schematic simulations; none is from an extracted layout or the model yet. Runs a
 
 | finding | what shows it | result | run |
 |---|---|---|---|
-| FC1 the timestep stall | the flop case with the kit's model and a probed copy; conv at three corners, both ranges | cause found, not cured (design notes, "The timestep stall"): a Newton attempt of the compiled PSP103, which has no voltage limiting, diverges, and ngspice 45 restarts every smaller step of an OSDI device from the diverged iterate. The thin-oxide trigger (the IGINV partition) is out of the pixel; the thick-oxide frame still stops within 10 us. conv rows pending, 'tool:' | tests/test_stall_cases.py; conv, typical |
-| FC2 frame cost | conv prints its timepoints and CPU time, phase by phase | the counter is now 296 thick-oxide transistors in place of about 500 in the kit's scan flops; no whole frame finishes, so no frame time yet | conv |
-| FC3 counter reads wrong codes | counter bench: 64, 20, 127 and 63 read in two frames | the new counter's bench stops at 466 us before any read (pending, 'tool:'); the old cell's wiring was read against the kit's cells and found right, the old bench's cause not settled | counter, typical |
+| FC1 the timestep stall | tests/test_stall_cases.py: the kit's flop and the pixel's counter at power-up (tests/cases/stall_counter_powerup.sp) stop with the kit's models; probed builds show every retry starting from a non-finite iterate and, in thick oxide, the diverged attempt meeting an impact-ionisation multiplication above 1; the counter runs with swimpact = 0 in a scratch copy | cause found, not cured in the design: the compiled PSP103 has no voltage limiting, a diverged attempt reaches VDS above about 6 V where SWIMPACT multiplies by more than 1, and ngspice 45 restarts every smaller step of an OSDI device from it. conv rows pending, 'tool:' naming the term. Stand-in (signs nothing): the whole frame on a scratch copy with swimpact = 0 ran to its end at typical (see FC2 and the README) | pytest; conv, typical; make standin |
+| FC2 frame cost | conv and the stand-in print timepoints by phase and CPU time | unmet: a whole frame at typical, high range, took 84.5 CPU-minutes and 119,106 timepoints with d_cosim (stage 1: 93,394, about 363 a clock), on the stand-in's scratch models. With d_cosim, ngspice lowers trtol from 7 to 1 for its XSPICE devices; the same frame with the sequencer replayed as PWL sources keeps trtol 7 (see the README for its time). Each edge cluster takes 80-100 points at 0.05-0.8 ns; 27 % of the attempted points are rejected, and each point costs 5.2 Newton iterations of about 6.6 ms (about 700 PSP103 devices) | standin, typical, high range |
+| FC3 counter reads wrong codes | counter bench: 64, 20, 127 and 63 read in two frames | not shown: with the kit's models the bench stops at 454 us (pending, 'tool:'); on the scratch copy it read 32 where 64 was due because the solver moved the stop latch to its other state within one 1.2 ns step in which none of its inputs moved (88.5 clocks in), the same unlimited Newton step; with 200 ns source edges it read 68 and 32 and stopped at 4.70 ms. The conversion's own packet count is shown by the stand-in frame | counter, typical (kit and scratch copy) |
 | FC4 two IBIAS models | every deck includes benches/ibias.inc, 1 uA with 100 MOhm to ground | done: skim_trim, bias, the CTIA benches and conv include it | all benches |
 | FC5 trim without the CTIA's offset | skim_trim on the pixel: ctia, caps, dac and cmp in the loop, code chosen by VOUT's slope at zero signal, C_eff from a known 2 nA | residual 0.066 nA typical; mismatch samples include the CTIA's devices (see DR4) | skim_trim, typical and slow, 8 samples |
-| FC6 bias settling | bias bench: a column of 256 skim sources, supplies ramped from zero; conv holds reset for 400 us and prints VSKP at the frame's start and end | the skimming current settles 11.3 to 11.6 ms after power-up (2.8 frames); conv's figure waits for a finished frame | bias, three corners |
-| FC7 the CDS load | ctia_loop, packet, detnode and ctia_op load VOUT with the comparator itself | phase margin 58.5 deg high and 66.2 deg low at typical (was 64.9 and 65.3 with C_CDS to ground); CIL and CIH keep their size, the last packet staying within 0.3 % at typical | ctia_loop, packet, detnode, typical |
-| FC8 power with boost and slow edges | packet bench prints the boost's and the DAC's charge per packet | DAC about 20 pC a packet from VDDA, boost 9.3 pC; an attempt that ends the boost at VSAT stalled and is not landed (pending) | packet, typical |
+| FC6 bias settling | bias bench: a column of 256 skim sources, supplies ramped from zero; conv holds reset for 400 us and prints VSKP at the frame's start and end | the skimming current settles 11.3 to 11.6 ms after power-up (2.8 frames); in the stand-in frame VSKP is 2.354819 V at the frame's start and end | bias, three corners; standin |
+| FC7 the CDS load | ctia_loop, packet, detnode and ctia_op load VOUT with the comparator itself | the CTIA benches carry the comparator instance; phase margins in the README | ctia_loop, packet, detnode |
+| FC8 power with boost and slow edges | conv prints power with each part; the packet bench prints the DAC's and the boost's charge | stand-in frame at 10 nA, typical, high range, first-cut DAC: 2.01 uW (cell VDDA 1.99, VDDD 0.003, bias share 0.002, driver share 0.017 uW) against 1.5 uW; see the README for the reworked DAC | standin, typical; packet |
 | FC9 skimming reference supply | skim_trim with VDDSK 10 mV above and below VDDA | residual moves by 0.0006 nA (typical), 0.0002 nA (slow) and 0.0024 nA (fast) | skim_trim, three corners |
-| FC10 packet grows with the signal | packet bench, 19 nA against 1 nA | -0.108 % high and -0.118 % low at typical (budget 0.1 %, pending); the boost changes S's offset from the signal for its 6.1 us | packet, typical |
+| FC10 packet grows with the signal | packet bench, 19 nA against 1 nA | see the README (packet rows) | packet |
 
 ## 3. Cases of the second reading
 
@@ -46,3 +46,13 @@ schematic simulations; none is from an extracted layout or the model yet. Runs a
 | BP's 2 V edge makes the CTIA slew | packet bench with the current-limited BP (about 0.28 uA, 4 us ramp) | k_p 1.02 % high, 1.61 % low, far below the 4-9 % of the hard edge | packet, typical |
 | VTH leaves VRST as C_REF's sampling ends | frame: RST falls at 3.5 T, VTH moves at 4.0 T; column driver delay | RST falls at 3.5 T in the RTL; 6 us of hold against a slowest column driver of 4.0 ns | test_sequencer_frame, shifters at slow |
 | last stage-1 compare before VOUT settles | frame: INT falls at 259.5 T, the last compare is at 260 T | INT falls at 259.5 T and the last stage-1 compare comes at 260 T, 6 us later; not yet shown in a whole conversion | test_sequencer_frame |
+
+## 4. The drawn core
+
+| item | what shows it | result | run |
+|---|---|---|---|
+| CTIA drawn, input pair interdigitated (A B B A) | signoff run signoff/ctia.toml: KLayout DRC, LVS, extraction, ctia_alone | DRC 0 errors, LVS match, 4039 um2, 480 fF of wiring; phase margin 60.2-64.6 deg extracted at three corners, both ranges (limit 55) | signoff run signoff/ctia.toml |
+| C_INT and C_DAC in common centroid with a dummy ring | signoff run signoff/caps.toml: DRC, LVS, extraction, caps_alone | DRC 0 errors, LVS match, 6237 um2, 344 fF of wiring; packet against half the C_INT swing +0.16 to +0.24 % extracted (limit 2 %) | signoff run signoff/caps.toml |
+| comparator drawn | signoff run signoff/cmp.toml | drawn with a tail change that fixed the offset shift but broke pixel benches; not landed (pending) | scratch runs, design notes section 8 |
+| planted layout fault | tests/faults/caps_centroid_unit_swapped.patch, a [[fault]] of signoff/caps.toml | LVS catches it | signoff run signoff/caps.toml |
+| detnode, ctia_pm and the 10 nA conversion on the extracted core | nyalux.toml gives ctia and caps their layout keys, so every pixel bench simulates their extracted netlists | detnode 0.175 / 0.143 mV at typical (low / high range); ctia_pm and the rest from the signoff run; the conversion stops as conv_typical (pending) | detnode, typical |
