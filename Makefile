@@ -73,8 +73,7 @@ standin-all: deps all
 # Crossings of the specification's supply and temperature ranges (benches/crossed.toml),
 # outside CI: each block's shortest bench once at each crossing, the long benches once
 # at the worst-looking one (slow, hot, low supply). One nominal run each: the mismatch
-# rows belong to the locked corners. cmp_alone runs on the drawn comparator, as in
-# its own configuration.
+# rows belong to the locked corners.
 CROSSED_CORNERS := ss_cold_hi ss_hot_lo ff_hot_lo ss_bcs ff_wcs
 CROSSED_BENCHES := detnode ctia_loop ctia_op skim_trim shifters declatch bias caps_ratio \
                    cmp_offset rowbuf_line caps_alone ctia_alone cmp_alone
@@ -85,7 +84,6 @@ crossed: deps all layout
 	@status=0; runs="$(foreach b,$(CROSSED_BENCHES),$(foreach c,$(CROSSED_CORNERS),$(b):$(c))) $(CROSSED_LONG)"; \
 	for run in $$runs; do bench=$${run%%:*}; corner=$${run#*:}; \
 	  case $$bench in \
-	    cmp_alone) flags="-D cmp_layout=build/gds/cmp.gds";; \
 	    caps_ratio|caps_alone|ctia_alone|packet|conv) flags="--at hirange=0,1";; \
 	    *) flags="";; \
 	  esac; \

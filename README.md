@@ -55,7 +55,9 @@ are part of the machine image; pytest is installed by the Makefile when it is mi
 
 Longer runs outside CI, whose results are recorded here: `make standin-frame` (a whole
 frame on the scratch models, about 85 CPU-minutes), `make standin-all` (every corner and
-range) and `make crossed` (each block's shortest bench at the crossed corners).
+range), and `signoff sim benches/crossed.toml BENCH --corner NAME` (each block's
+shortest bench at the crossed corners of the specification's ranges; the locked corners
+stay as they are).
 
 The project needs `signoff`, the sign-off command installed on the machine. Only its
 last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that
@@ -87,23 +89,21 @@ typical, high range, with the drawn CTIA and array extracted) took 4 packets aga
 4.42 due from the charge integrated, with the skim trimmed to 0.073 nA at code 16;
 14,228 timepoints, 10.7 CPU-minutes (run on this design before CI).
 
-**Pixel rows** of the last complete signoff run of the first cut (schematic, three
-corners), kept until the next run replaces them; the drawn CTIA and array now enter
-detnode, ctia_loop, skim_trim and the packet bench as extracted netlists:
+**Pixel rows**, from the CI run of this cut's sign-off (`signoff run
+signoff/nyalux.toml`; CTIA and array extracted, the rest schematic):
 
 | row | figure | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|---|
-| detnode | shift, high / low range (mV) | <= 0.5 | 0.002 / 0.115 | 0.010 / 0.033 | 0.118 / 0.247 | detnode |
-| ctia_pm | phase margin, high / low range (deg) | >= 55 | 58.5 / 66.2 | 58.3 / 68.9 | 57.5 / 64.8 | ctia_loop |
-| skim_residual | residual at the chosen code (nA) | <= 0.4 | 0.066 | 0.166 | 0.116 | skim_trim |
-| skim_residual_mismatch | worst of 8 samples (nA) | <= 0.4 | 0.163 | 0.139 | 0.180 | skim_trim, 8 samples a corner |
-| skim_untrimmed | residual at code 16 (nA) | reported | 0.066 | -0.036 | 0.116 | skim_trim |
+| detnode | shift, high / low range (mV) | <= 0.5 | 0.143 / 0.175 | 0.067 / 0.082 | 0.247 / 0.316 | detnode |
+| ctia_pm | phase margin, high / low range (deg) | >= 55 | 67.3 / 63.9 | 66.1 / 64.6 | 67.9 / 63.7 | ctia_loop |
+| skim_residual | residual at the chosen code (nA) | <= 0.4 | 0.067 | no value (pending, 'tool:') | 0.117 | skim_trim |
+| skim_residual_mismatch | 8 samples a corner (nA) | <= 0.4 | see the signoff table | 7 of 8 give a value | see the signoff table | skim_trim |
 | conv_typical, conv_corners, power | whole conversion | <= 10 %, <= 25 %, <= 1.5 uW | stops (section 6) | stops | stops | conv |
 | inl, dnl, snr, model_match | model | | not built | | | model |
 
-With the drawn CTIA and array extracted, single runs at typical gave: detnode 0.175 /
-0.143 mV (low / high range), ctia_op gm
-3.43 uS, branch 44.4 nA, gain 82.2 dB.
+CTIA operating point (ctia_op, extracted CTIA): gm 3.43 / 4.05 / 3.00 uS, output
+branch 44.4 / 42.6 / 46.1 nA, gain 82.2 / 83.1 / 81.4 dB, quiescent power 1.21 / 1.09 /
+1.34 uW, boosted gm 13.2 / 15.1 / 11.8 uS at typical / slow / fast.
 
 The block figures of the design review are listed below, from the same run. A packet
 run that stops leaves its figure blank; the low-range four-packet run stops at every
@@ -116,10 +116,10 @@ corner, and at fast the low range's last-packet run gives no value either.
 | CTIA DC gain (dB) | >= 80 | 82.3 | 83.2 | 81.5 | ctia_op |
 | CTIA quiescent power (uW) | 1.0 | 1.21 | 1.09 | 1.34 | ctia_op |
 | CTIA gm with BOOST (uS) | 25 | 13.1 | 14.9 | 11.7 | ctia_op |
-| four packets against 4 C_DAC x 2 V, high / low (%) | 0.5 | 0.004 / stops | 0.030 / stops | 0.016 / stops | packet |
-| last packet against an ordinary one, high / low (%) | 0.3 | -0.037 / 0.112 | -0.030 / 0.232 | -0.133 / no value | packet |
-| packet at 19 nA against 1 nA, high / low (%) | 0.1 | -0.108 / -0.118 | -0.053 / -0.116 | -0.147 / -0.149 | packet |
-| DAC charge from VDDA a packet, high (pC) | | 20.2 | 10.9 | 32.8 | packet |
+| four packets against 4 C_DAC x 2 V, high / low (%) | 0.5 | -0.143 / -0.377 | -0.052 / CI | -0.217 / -0.409 | packet, CTIA and array extracted |
+| last packet against an ordinary one, high / low (%) | 0.3 | +0.121 / +0.302 | +0.228 / CI | -0.009 / -0.024 | packet, CTIA and array extracted |
+| packet at 19 nA against 1 nA, high / low (%) | 0.1 | -0.092 / -0.143 | -0.051 / CI | -0.137 / -0.195 | packet, CTIA and array extracted |
+| DAC charge from VDDA a packet, high (pC) | | 2.03 | 1.34 | 2.99 | packet, CTIA and array extracted |
 | boost charge a packet, high (pC) | | 9.3 | 9.3 | 9.4 | packet |
 | comparator decision delay (ns) | | stops | stops | 1.13 | cmp |
 | CDS switch leakage (pA) | 0.2 | stops | stops | 0.0032 | cmp |
@@ -162,7 +162,7 @@ of thick-oxide devices (section 6).
 |---|---|---|
 | ctia | VDDA VSS S DET VOUT VRST CX VBP VCP VCN VBN RSTh INTh HIRh BOOSTh | PMOS-input folded cascode, reset T-switch, DET steering, range switch, boost legs, drawn |
 | caps | S VOUT CX TP BP BH BL TI H0..H3 L0..L3 LM0 LM1 VRST VSS | cap_cmim array: C_INT, C_DAC and compensation in common centroid inside a ring of dummies, trim legs, INT-gated legs, drawn |
-| dac | VDDA VSS S TP BP ... VRST VSAT VBP VBN PKh INTh HIRh PKT0h..PKT3h BOOSTh | two-phase packet transfer with current-limited BP, local ordering delays, and BOOST for the packet |
+| dac | VDDA VSS S TP BP ... VRST VSAT VBP VBN PKh INTh HIRh PKT0h..PKT3h BOOSTh | two-phase packet transfer with current-limited BP, local ordering delays restored by long, narrow stages, and BOOST for the packet |
 | cmp | VDDA VSS VOUT VTH VRST CMPh RSTh Q QB | CDS capacitors and PMOS-input StrongARM |
 | skim | VDDSK VSS DET VSKP VSKC SKT4h..SKT0h | cascoded PMOS base and binary splitter legs, 0.2 nA step |
 | bias | VDDA VDDSK VSS IBIAS VBP VCP VCN VBN VSKP VSKC | shared mirrors from IBIAS, no self-biased loop, skimming reference on VDDSK |

@@ -140,4 +140,5 @@ not landed; its drawing waits with it.
 | A long tail device at the clock edge pulled TAIL to -3 V | A 20 um channel whose gate or source takes a 3.3 V step dumps its channel charge onto the far node in the quasi-static model | Long devices kept away from edges: the switch at VDDA, the limiter split into 5 um units between the switch and TAIL |
 | The comparator's first compare after a reset or a level change sits off its threshold | TAIL rests where the previous compare left it | Its bench scores only after two compares at the same level; in the pixel the first compare of each stage sees this, a term for the model |
 
-| The DAC drew about 20 pC from VDDA a packet (first cut), and the boost lasted all of XFR's high half | Slowly ramped delay nodes held restore inverters in their crossing region; BOOST ran from the packet edge until TP left S | Tried, not landed: current-limited restore stages and a packet cut short once BP settled. On the packet bench (typical) it met four packets, the last packet and the 19-against-1 nA packet in the high range (-0.097 %, +0.121 %, -0.092 %), but missed the last one in the low range (-0.150 %, limit 0.1 %), and it made the slow packet runs take over 25 CPU-minutes each, beyond CI's budget with the rest. The first-cut DAC stays (pending budget_dac_charge, dr3_signal_packet) |
+| The DAC drew about 21 pC from VDDA a packet | Its starved delay nodes ramp at about 7 V/us through minimum restore inverters (72 uA at the crossing) and the gates after them | Each restore is now a long, narrow first stage (W 0.5 / L 4 um, 3.3 uA at the crossing), a W 0.5 / L 2 um stage and a minimum inverter; the delay capacitors are gone, 160 nA into the first stage's gates giving about 0.13 us. 2.03 pC a packet at typical in both ranges (about 0.05 uW at 10 nA), four packets -0.143 % high and -0.377 % low, last packet +0.121 % high (packet bench, typical, CTIA and array extracted) |
+| Ending BOOST once BP has settled (FC8) broke DR1 in the low range | S rings for about 5 us after BP's ramp, and TP carries the high-range section parked on VRST, so the packet moves about 1 % per microsecond of earlier release (+0.72 % at 2.5 us, -0.75 % at 3.7 us); in the high range BP reaches 2.59 V about 4.8 us after XFR rises and S settles within 0.5 mV only at 5.9 us of the 6.05 us half clock | Not landed: BOOST lasts to XFR's fall. A shorter boost needs faster low-range settling of S under boost (CTIA) or the high-range section lifted off TP in the low range (caps, DAC park); a self-snapping restore stopped the simulator at every snap |

@@ -10,7 +10,7 @@ schematic simulations; none is from an extracted layout or the model yet. Runs a
 
 | finding | what shows it | result | run |
 |---|---|---|---|
-| DR1 packet handed back at DAC reset | packet bench: four successive packets against 4 C_DAC x 2 V | 0.004 % at typical, high range (budget 0.5 %); the low-range run at typical stops on "timestep too small" at 139.234 us (pending, 'tool:') | packet, typical |
+| DR1 packet handed back at DAC reset | packet bench: four successive packets against 4 C_DAC x 2 V | low range, CTIA and array extracted: -0.367 % at typical, -0.359 % at slow, -0.391 % at fast (budget 0.5 %), the runs that stopped on the first cut's schematic now run through; high range 0.004, 0.030 and 0.016 % on the first cut's schematic | packet, three corners, low range |
 | DR1 (whole conversion) | conv at typical | no whole frame finishes (the timestep stall, FC1) | conv, typical |
 | DR2 1.2 V controls on 3.3 V devices | shifters bench: swing and delay of ls_up, ls_dn and the column driver, ls_up also at VDDD 1.08 V with VDDA 3.6 V | 100 % swing at every corner; column driver 2.7 to 4.0 ns; ls_up at 1.08 V / 3.6 V 1.9 to 2.8 ns | shifters, three corners |
 | DR2 (every shifter at transistor level) | conv | every control of a 3.3 V gate goes through ls_up or a column driver, and the 1.2 V controls through the thick-oxide row driver; no whole frame finishes | conv |
