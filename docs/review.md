@@ -56,3 +56,31 @@ schematic simulations; none is from an extracted layout or the model yet. Runs a
 | comparator drawn | signoff run signoff/cmp.toml | drawn with a tail change that fixed the offset shift but broke pixel benches; not landed (pending) | scratch runs, design notes section 8 |
 | planted layout fault | tests/faults/caps_centroid_unit_swapped.patch, a [[fault]] of signoff/caps.toml | LVS catches it | signoff run signoff/caps.toml |
 | detnode, ctia_pm and the 10 nA conversion on the extracted core | nyalux.toml gives ctia and caps their layout keys, so every pixel bench simulates their extracted netlists | detnode 0.175 / 0.143 mV at typical (low / high range); ctia_pm and the rest from the signoff run; the conversion stops as conv_typical (pending) | detnode, typical |
+
+## 5. Crossed corners
+
+Each block's shortest bench once at the crossings of the specification's ranges, outside
+CI (`make crossed`, benches/crossed.toml; CTIA and array extracted, the rest schematic;
+one nominal run each). Crossings: ss_cold_hi (ss, -20 C, 3.6 / 1.32 V, wcs), ss_hot_lo
+(ss, 70 C, 3.0 / 1.08 V, wcs), ff_hot_lo (ff, 70 C, 3.0 / 1.08 V, bcs), ss_bcs (ss,
+-20 C, 3.0 / 1.08 V, bcs passives), ff_wcs (ff, 70 C, 3.6 / 1.32 V, wcs passives).
+
+| bench (limit) | ss_cold_hi | ss_hot_lo | ff_hot_lo | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| detnode mV, low / high (<= 0.5) | 0.196 / 0.075 | 0.038 / 0.088 | 0.138 / 0.190 | 0.142 / 0.210 | 0.205 / 0.110 |
+| ctia_loop worst PM deg (>= 55) | 64.4 | 65.1 | 63.8 | 63.8 | 64.5 |
+| ctia_op gm uS (>= 3, DR7) | 4.06 | **2.94** | **2.99** | 4.05 | 3.003 |
+| skim_trim residual nA (<= 0.4) | 0.131 | 0.020 | 0.170 | stalls (operating point) | 0.117 |
+| shifters swing % (>= 90) | 100 | 100 | 100 | 100 | 100 |
+| declatch failures (0) | 0 | 0 | 0 | 0 | 0 |
+| bias startup error % (<= 1) / settling ms | 1e-4 / 11.25 | 1e-4 / 12.26 | 1e-4 / 11.67 | 1e-4 / 11.27 | 1e-4 / 11.65 |
+| caps_alone %, low / high (+-2) | 0.24 / 0.19 | 0.23 / 0.19 | 0.23 / 0.16 | 0.23 / 0.16 | 0.24 / 0.19 |
+| ctia_alone PM deg, low / high (>= 55) | 64.4 / 60.0 | 63.7 / 64.7 | 62.7 / 61.6 | 64.8 / 56.8 | 63.4 / 64.5 |
+| cmp_alone failures (0), schematic comparator | stalls | **2** | stalls | stalls | 0 |
+
+Missed at the crossings: DR7's gm at 70 C and 3.0 V (2.94 uS ss, 2.99 uS ff; the
+weak-inversion pair's gm falls as 1/T from a fixed tail, which loses a little current
+at 3.0 V; a further 40 nA tail unit or a PTAT share in the bias is the fix, not made);
+cmp_alone with 2 wrong VMID decisions at ss_hot_lo (cause not established). Packet at
+ss_hot_lo: high range met, low range signal packet -0.141 % (missed at the locked corners
+too). counter and conv stall as at the locked corners.
