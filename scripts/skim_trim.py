@@ -38,8 +38,12 @@ T_START = 15e-6
 T_STOP = 55e-6
 
 SLOPE = re.compile(r"^slope_(trial|cal|vddsk_hi|vddsk_lo)_code_(\d+)\s*=\s*(\S+)\s*$")
+# When gmin and source stepping both fail, ngspice starts the run from a short
+# transient ("Transient op") instead: the bias is then unsettled and the slope
+# is not the pixel's, so that start fails the run like an error.
 FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted"
-                   r"|no convergence|run simulation\(s\) aborted", re.I)
+                   r"|no convergence|run simulation\(s\) aborted|source stepping failed"
+                   r"|transient op\b", re.I)
 
 DECK = """skimming trim on the pixel's analog path
 * ============================================================
@@ -155,8 +159,9 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(BITS - 1, -1, -1)]
 
 
-def deck_text(header, netlist):
-    """The trim deck: the search, then calibration and VDDSK runs at the chosen code."""
+def deck_text(header, netlist, vddsk=True):
+    """The trim deck: the search, then the calibration run and, with `vddsk`, the runs
+    with VDDSK 10 mV off VDDA, at the chosen code."""
     trim_sources = "\n".join(
         f"vskt{bit}     skt{bit}_in  0        "
         f"{{vdd*(floor(skimcode/{2 ** bit}) - 2*floor(skimcode/{2 ** (bit + 1)}))}}\n"
@@ -173,7 +178,8 @@ def deck_text(header, netlist):
         f"alterparam {param} = 0"
         for name, param, value in (("cal", "ical", f"{CAL_CURRENT:.6g}"),
                                    ("vddsk_hi", "dsk", f"{VDDSK_OFFSET:.6g}"),
-                                   ("vddsk_lo", "dsk", f"{-VDDSK_OFFSET:.6g}")))
+                                   ("vddsk_lo", "dsk", f"{-VDDSK_OFFSET:.6g}"))
+        if vddsk or name == "cal")
     ibias = pathlib.Path(__file__).resolve().parents[1] / "benches" / "ibias.inc"
     return DECK.format(
         header=header, netlist=netlist, ibias=ibias,
@@ -237,15 +243,20 @@ def search(trials):
     return chosen, slopes
 
 
-def results(text):
-    """Residual of the chosen code, untrimmed residual and VDDSK figures (A)."""
+def results(text, vddsk=True):
+    """Residual of the chosen code, untrimmed residual and, with `vddsk`, the VDDSK
+    figures (A)."""
     trials, runs = parse_slopes(text)
     code, slopes = search(trials)
-    for kind in ("cal", "vddsk_hi", "vddsk_lo"):
+    kinds = ("cal", "vddsk_hi", "vddsk_lo") if vddsk else ("cal",)
+    for kind in kinds:
         if kind not in runs:
             raise TrimError(f"no {kind} run in the output")
         if runs[kind][0] != code:
             raise TrimError(f"{kind} run at code {runs[kind][0]}, chosen code {code}")
+    unexpected = sorted(set(runs) - set(kinds))
+    if unexpected:
+        raise TrimError(f"unexpected {unexpected[0]} run in the output")
     slope = slopes[code]
     gain = runs["cal"][1] - slope
     if gain <= 0:
@@ -257,14 +268,12 @@ def results(text):
     residual = capacitance * slope
     if residual < 0:
         raise TrimError(f"no code leaves a residual >= 0 (code {code}: {residual:.3e} A)")
-    return {
-        "code": code,
-        "residual": residual,
-        "untrimmed": capacitance * slopes[MID_CODE],
-        "residual_vddsk_hi": capacitance * runs["vddsk_hi"][1],
-        "residual_vddsk_lo": capacitance * runs["vddsk_lo"][1],
-        "capacitance": capacitance,
-    }
+    figures = {"code": code, "residual": residual,
+               "untrimmed": capacitance * slopes[MID_CODE], "capacitance": capacitance}
+    if vddsk:
+        figures["residual_vddsk_hi"] = capacitance * runs["vddsk_hi"][1]
+        figures["residual_vddsk_lo"] = capacitance * runs["vddsk_lo"][1]
+    return figures
 
 
 def report(figures):
@@ -279,11 +288,11 @@ def report(figures):
             f"cint_eff_pf = {figures['capacitance'] * 1e12:.4f}"]
 
 
-def run_deck(workdir, header, netlist):
+def run_deck(workdir, header, netlist, vddsk=True):
     workdir = pathlib.Path(workdir)
     deck = workdir / "skim_trim.sp"
     log = workdir / "skim_trim.log"
-    deck.write_text(deck_text(header, netlist))
+    deck.write_text(deck_text(header, netlist, vddsk))
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir,
                           capture_output=True, text=True)
     text = done.stdout + done.stderr
@@ -297,8 +306,10 @@ def run_deck(workdir, header, netlist):
 
 
 def trim(corner, workdir):
-    """(code, residual_na, untrimmed_na) at the corner; raises on a failed run."""
-    figures = results(run_deck(workdir, corner["header"], corner["netlist"]))
+    """(code, residual_na, untrimmed_na) at the corner; raises on a failed run. The
+    conversion needs only the code, so the two VDDSK runs are left out here."""
+    figures = results(run_deck(workdir, corner["header"], corner["netlist"], vddsk=False),
+                      vddsk=False)
     return figures["code"], figures["residual"] * 1e9, figures["untrimmed"] * 1e9
 
 

@@ -117,8 +117,18 @@ def test_command_prints_figures(tmp_path):
     assert done.stdout.splitlines() == SEARCH_FIGURES
 
 
+def test_command_takes_an_operating_point_found_by_gmin_stepping(tmp_path):
+    # Every run's operating point needs gmin stepping; that alone is no failure.
+    env = fake_ngspice(tmp_path, f"cat {CASES / 'skim_gmin_stepping.log'}")
+    done = subprocess.run([sys.executable, str(SCRIPT)], env=env,
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    assert done.stdout.splitlines() == SEARCH_FIGURES
+
+
 def test_trim_returns_code_and_currents(tmp_path, monkeypatch):
-    env = fake_ngspice(tmp_path, f"cat {CASES / 'skim_search.log'}")
+    # the conversion's trim leaves out the two VDDSK runs
+    env = fake_ngspice(tmp_path, f"cat {CASES / 'skim_search_no_vddsk.log'}")
     monkeypatch.setenv("PATH", env["PATH"])
     corner = {"vdd": 3.3, "vddd": 1.2, "header": "header.spice",
               "netlist": "cells.spice", "dir": tmp_path}
@@ -126,7 +136,24 @@ def test_trim_returns_code_and_currents(tmp_path, monkeypatch):
     assert code == 12
     assert residual == pytest.approx(0.1)
     assert untrimmed == pytest.approx(-0.7)
-    assert (tmp_path / "skim_trim.sp").exists()
+    deck = (tmp_path / "skim_trim.sp").read_text()
+    assert "slope_cal" in deck and "vddsk" not in deck.split(".control")[1]
+
+
+def test_trim_fails_on_runs_it_did_not_ask_for(tmp_path, monkeypatch):
+    env = fake_ngspice(tmp_path, f"cat {CASES / 'skim_search.log'}")
+    monkeypatch.setenv("PATH", env["PATH"])
+    corner = {"vdd": 3.3, "vddd": 1.2, "header": "header.spice",
+              "netlist": "cells.spice", "dir": tmp_path}
+    with pytest.raises(skim_trim.TrimError, match="unexpected vddsk"):
+        skim_trim.trim(corner, tmp_path)
+
+
+def test_command_needs_its_vddsk_runs():
+    with pytest.raises(skim_trim.TrimError, match="no vddsk_hi run"):
+        skim_trim.results(case("skim_search_no_vddsk.log"))
+    figures = skim_trim.results(case("skim_search_no_vddsk.log"), vddsk=False)
+    assert figures["code"] == 12 and "residual_vddsk_hi" not in figures
 
 
 @pytest.mark.parametrize("body", [
@@ -134,6 +161,8 @@ def test_trim_returns_code_and_currents(tmp_path, monkeypatch):
     f"cat {CASES / 'skim_search.log'}; echo 'Error: no convergence'",
     f"cat {CASES / 'skim_search.log'}; echo 'doAnalyses: TRAN:  Timestep too small; trouble with node s'",
     f"cat {CASES / 'skim_missing_run.log'}",
+    # gmin and source stepping failed and ngspice started from a transient instead
+    f"cat {CASES / 'skim_transient_op.log'}",
 ])
 def test_command_fails_on_a_failed_run(tmp_path, body):
     env = fake_ngspice(tmp_path, body)

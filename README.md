@@ -10,9 +10,9 @@ samples/s from an 82.6 kHz clock in two charge ranges (20.4 nA and 5.1 nA full s
 
 Every block is built as transistors and simulated on its own bench; the conversion
 bench joins them with the sequencer in d_cosim. The CTIA and the C_INT and C_DAC array
-are drawn by one KLayout script each, pass the kit's DRC and LVS, and are simulated from
-their extracted netlists wherever the pixel's benches use them; the comparator's
-drawing waits (section 5).
+and the comparator are drawn by one KLayout script each, pass the kit's DRC and LVS,
+and are simulated from their extracted netlists wherever the pixel's benches use them
+(section 5).
 No whole transistor conversion finishes with the kit's models: ngspice stops on
 "timestep too small" (section 6), so the conversion rows stand in `signoff/pending`
 with a reason starting 'tool:'. A stand-in on a scratch copy of the models runs the
@@ -75,7 +75,8 @@ are rerun with `signoff sim signoff/nyalux.toml BENCH --corner CORNER`.
 |---|---|---|---|---|---|
 | ctia | ctia_alone.pm_deg, high / low range (deg) | >= 55 | 61.2 / 63.3 | 60.2 / 64.6 | 61.5 / 62.5 |
 | caps | caps_alone.ratio_error_pct, high / low range (%) | -2 to 2 | +0.181 / +0.234 | +0.195 / +0.236 | +0.164 / +0.233 |
-| cmp | cmp_alone.failures | 0 | not drawn in this cut (pending) | | |
+| cmp | cmp_alone.failures | 0 | 0 | 0 | 0 |
+| cmp | offset shift, ramp's first step less VMID (mV), printed by cmp_alone | aim 3.9 | -3.75 | -3.25 | -4.25 |
 
 **Whole conversion.** With the kit's models no frame finishes (section 6). The
 stand-in (scratch models with swimpact = 0; signs nothing) ran one whole frame of the
@@ -85,7 +86,7 @@ first cut, schematic, typical, high range, 10 nA, sequencer in d_cosim: code 193
 against the 1.5 uW row; 119,106 timepoints (stage 1: 93,394), 84.5 CPU-minutes
 (`make standin-frame` on the first cut). A frame is thus far from the 15-minute aim
 (FC2, pending). The head of the frame that CI runs (`make standin`: 40 clocks at
-typical, high range, with the drawn CTIA and array extracted) took 4 packets against
+typical, high range, on the blocks' schematic netlists) took 4 packets against
 4.42 due from the charge integrated, with the skim trimmed to 0.073 nA at code 16;
 14,228 timepoints, 10.7 CPU-minutes (run on this design before CI).
 
@@ -116,9 +117,9 @@ corner, and at fast the low range's last-packet run gives no value either.
 | CTIA DC gain (dB) | >= 80 | 82.3 | 83.2 | 81.5 | ctia_op |
 | CTIA quiescent power (uW) | 1.0 | 1.21 | 1.09 | 1.34 | ctia_op |
 | CTIA gm with BOOST (uS) | 25 | 13.1 | 14.9 | 11.7 | ctia_op |
-| four packets against 4 C_DAC x 2 V, high / low (%) | 0.5 | -0.143 / -0.377 | -0.052 / CI | -0.217 / -0.409 | packet, CTIA and array extracted |
-| last packet against an ordinary one, high / low (%) | 0.3 | +0.121 / +0.302 | +0.228 / CI | -0.009 / -0.024 | packet, CTIA and array extracted |
-| packet at 19 nA against 1 nA, high / low (%) | 0.1 | -0.092 / -0.143 | -0.051 / CI | -0.137 / -0.195 | packet, CTIA and array extracted |
+| four packets against 4 C_DAC x 2 V, high / low (%) | 0.5 | -0.143 / -0.377 | -0.052 / -0.362 | -0.217 / -0.409 | packet, CTIA and array extracted |
+| last packet against an ordinary one, high / low (%) | 0.3 | +0.121 / +0.302 | +0.228 / +0.493 | -0.009 / -0.024 | packet, CTIA and array extracted |
+| packet at 19 nA against 1 nA, high / low (%) | 0.1 | -0.092 / -0.143 | -0.051 / -0.104 | -0.137 / -0.195 | packet, CTIA and array extracted |
 | DAC charge from VDDA a packet, high (pC) | | 2.03 | 1.34 | 2.99 | packet, CTIA and array extracted |
 | boost charge a packet, high (pC) | | 9.3 | 9.3 | 9.4 | packet |
 | comparator decision delay (ns) | | stops | stops | 1.13 | cmp |
@@ -181,10 +182,11 @@ extracted, capacitance only):
 | ctia | input pair 2 + 2 fingers A B B A in one well; sinks and mirrors side by side in one orientation | 4039 | 480 | 0 errors | match |
 | caps | 8 x 4 common-centroid block (C_INT low, C_INT high, compensation and C_DAC each centred) inside a ring of 28 dummies | 6237 | 344 | 0 errors | match |
 
-![ctia](docs/layout_ctia.png) ![caps](docs/layout_caps.png)
+![ctia](docs/layout_ctia.png) ![caps](docs/layout_caps.png) ![cmp](docs/layout_cmp.png)
 
-The comparator was drawn as well, with a tail change that is not landed (design notes,
-section 8); it stays schematic in this cut.
+The comparator (632 um2, DRC 0, LVS match) has each input split into two 0.30/0.50 um
+units in common centroid (P N N P between the tail's halves), its clock drawn
+symmetric about TAIL, and its reset line kept off the inputs (design notes, section 8).
 
 ## 6. Verification
 
@@ -193,7 +195,7 @@ exact copy) and adds the benches, the leaf cells, the layout keys of the drawn c
 design-review rows, the mismatch rows and the planted faults. `signoff/ctia.toml`,
 `signoff/cmp.toml` and `signoff/caps.toml` include the locked limits of the drawn blocks
 (kind analog): the kit's KLayout DRC with zero errors, LVS, capacitance extraction and
-each block's own row (ctia_alone, caps_alone; cmp waits, pending). The GDS is built from
+each block's own row (ctia_alone, caps_alone, cmp_alone). The GDS is built from
 `layout/NAME.py` by `make layout` and never committed; `docs/layout_NAME.png` are
 pictures of it, generated by `scripts/layout_png.py` (`make png`). Every deck takes
 IBIAS from `benches/ibias.inc` (1 uA with 100 MOhm to ground).

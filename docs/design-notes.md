@@ -56,6 +56,7 @@ are from schematic simulations, at the typical corner unless a corner is named.
 | Skim noise 5.6 fC rms over T_INT | L 100 um mirrors | L 200 um PMOS and L 160 um NMOS mirrors: 3.96 fC (a .noise estimate) |
 | The counter bench printed "failures = 0" after its measures had failed | Unread bits were not counted | Bits that cannot be read count as failures |
 | The counter bench stops on "timestep too small" 1-5 us into its run, at an input node | Not found: gear and trap, looser and tighter tolerances, smaller steps, slower edges and direct drive were tried; reltol 1e-4 with abstol 1e-12 ran 4 us of a minimal deck | Open (pending); the same counter switched correctly in the first 12 clocks of the conversion |
+| skim_trim's operating point failed at slow once the CTIA was simulated extracted (nominal and one of 8 samples); it had been listed as the timestep stall | Each unselected trim leg was dumped by a PMOS to VSS with its gate at VSS, which conducts only while the leg is at least |VTP| (1.07 to 1.25 V) above VSS; below that the leg had no DC path. Gmin stepping carried a leg to -0.10 to -0.36 V, a state no device can hold, and stopped there (operating-point decks with 0 V meters, diagnosis only) | The dump is an NMOS to VSS driven by a local complement of each bit: all 27 runs (216 operating points) solved with no stepping failure at three corners with the CTIA, array and comparator extracted; residual 0.167, 0.069 and 0.125 nA at slow, typical and fast, worst sample 0.230 nA (signoff sim skim_trim, 8 samples a corner). An off leg now holds its DET switch at VGS = 0: 0.92 pA from DET per off leg at fast, 70 C (schematic operating point), part of the residual the trim takes up. skim_trim now also fails a run that starts from ngspice's transient fallback, whose bias is unsettled |
 
 ## 5. Changes of the second cut
 
@@ -117,7 +118,7 @@ named; no new simulation).
 
 | budget | missed by | what it serves | analysis |
 |---|---|---|---|
-| CTIA quiescent 1.0 uW | 1.21 uW at typical (ctia_op) | the power row, 1.5 uW for the whole pixel at typical | gm >= 3 uS at 70 C (DR7) needs about 280 nA of tail on sg13_hv PMOS in weak inversion, and the output branch >= 35 nA: 370 nA from 3.3 V is 1.22 uW, so the budget cannot be met with the DR7 figure kept. With the plan's other parts (boost 0.08, comparator and shifters 0.12, latch and counter 0.05, shared 0.05 uW) the pixel comes to 1.51 uW and the plan's 0.2 uW margin is spent; the DAC's crossing currents (about 0.5 uW at 10 nA, packet bench) come on top. The power row is therefore at risk and is judged by the whole conversion (pending) |
+| CTIA quiescent 1.0 uW | 1.21 uW at typical (ctia_op) | the power row, 1.5 uW for the whole pixel at typical | gm >= 3 uS at 70 C (DR7) needs about 280 nA of tail on sg13_hv PMOS in weak inversion, and the output branch >= 35 nA: 370 nA from 3.3 V is 1.22 uW, so the budget cannot be met with the DR7 figure kept. With the plan's other parts (boost 0.08, comparator and shifters 0.12, latch and counter 0.05, shared 0.05 uW) the pixel comes to 1.51 uW and the plan's 0.2 uW margin is spent; on top come the boost, 9.2 pC from VDDA a packet (packet bench, typical, high range) or about 0.22 uW at 10 nA (31 packets a frame, 240 frames a second) against the plan's 0.08, and the DAC, 2.03 pC a packet or about 0.05 uW. By this arithmetic the pixel comes to about 1.70 uW at 10 nA: the power row is missed by the design, not only unmeasured, unless the boost is shortened (section 9) and the CTIA's tail cut; it is judged by the whole conversion (pending) |
 | BOOST gm 25 uS | 13.1 uS at typical (ctia_op) | DR1 and DR3: the packet's charge taken in without S moving | shown by the packet rows it serves, not by gm: four packets 0.004 % (budget 0.5 %) and the last packet -0.037 % high and +0.112 % low (budget 0.3 %) at typical are met with the lower gm; the packet's growth with the signal (dr3_signal_packet) is the one row missed, and its cause is the boost's duration, not its gm (FC10) |
 | skimming noise 0.08 LSB rms | 0.25 LSB in the high range (a .noise estimate of the skim block, 3.96 fC over T_INT) | the SNR row, 72 dB at 19 nA (stretch 77 dB) | with the architecture's other parts (quantization 0.289, bolometer 0.10, CTIA 0.02, DAC 0.03, comparator 0.03 LSB) the total becomes sqrt(0.289^2 + 0.10^2 + 0.25^2 + 0.02^2 + 0.03^2 + 0.03^2) = 0.40 LSB in place of 0.32, and SNR = 20 log10(4047 / 0.40) = 80.1 dB in place of 82: the row and its stretch still hold with 8 dB and 3 dB to spare. The model (pending) is to confirm it with the .noise figures |
 
@@ -125,9 +126,11 @@ named; no new simulation).
 
 The CTIA and the capacitor array are drawn by one KLayout script each (layout/),
 checked by the kit's KLayout DRC and by LVS, and extracted with capacitance only
-(`signoff run` on signoff/ctia.toml and caps.toml). The comparator was drawn too (DRC
-0, LVS match, cmp_alone 0 failures extracted), but with the tail change below, which is
-not landed; its drawing waits with it.
+(`signoff run` on signoff/ctia.toml and caps.toml). The comparator was drawn first with
+the tail change below, which is not landed; the committed first-cut comparator is now
+drawn (layout/cmp.py, signoff/cmp.toml: DRC 0, LVS match, cmp_alone 0 failures
+extracted at three corners), each input split into two 0.30/0.50 um units, the least
+split the kit's 0.30 um minimum width allows.
 
 | failure | cause | fix |
 |---|---|---|
@@ -135,10 +138,85 @@ not landed; its drawing waits with it.
 | The loop benches read the margin low | The two injection copies shared their range and packet lines; the voltage-injected copy's swing coupled into the current-injected one through gate and wiring capacitance (57.3 against 61.2 deg in ctia_alone, 58.5 against 61.4 in ctia_loop, typical, high range) | Each copy drives its own control lines through 10 kOhm, in ctia_alone and ctia_loop |
 | Capacitor array: VOUT-CX 50 fF and BH-BP 39 fF of coupling | Metal4 bottom-plate tracks ran the whole array under Metal5 | Metal2 tracks, each only as long as its row needs, VOUT kept off CX: 14.7 fF and 6.7 fF |
 | The array's packet charge read 0.35 % low in its bench | PWL drive edges: ngspice restarts with a backward-Euler step at each breakpoint, and the summed current no longer matched | Raised-cosine drives with no corner: the schematic figure agrees with the kit's capacitance formula within 0.01 % |
-| Comparator offset shift between VMID and the ramp's first step +24 to +34 mV extracted (about 2 LSB), against -5 mV on the schematic | The tail was a strong switch, so the input pair ran in strong inversion at a common-mode-dependent I/gm (about 0.3 V at VMID, 0.65 V at the ramp's first step); a charge imbalance on XP, XN, OP and ON (CKB coupled 1.27 fF to ON and 0.79 fF to OP) was referred to the input through that ratio and did not cancel between the stages | A current-limited tail (a small CKB switch at VDDA, then four always-on 0.30/5 um PMOS in series) and wider inputs (2 x 2.0/0.50 um a side) kept the pair near weak inversion at both levels: shift -0.5 to -0.75 mV extracted at three corners (cmp_alone), random shift about 3.8 mV one sigma (4 samples, typical, schematic). Not landed: in the pixel's benches this comparator raised detnode to 0.70 mV in the low range (limit 0.5, with the first-cut DAC), the operating points of detnode and skim_trim failed with it, the decision-latch bench missed once at fast, and the stand-in's head of the frame stopped twice at its tail's midpoint (xcmp.t1). The first-cut comparator stays, schematic, until the input kick on VOUT is bounded (pending) |
+| Comparator offset shift between VMID and the ramp's first step +24 to +34 mV extracted (about 2 LSB), against -5 mV on the schematic | The tail was a strong switch, so the input pair ran in strong inversion at a common-mode-dependent I/gm (about 0.3 V at VMID, 0.65 V at the ramp's first step); a charge imbalance on XP, XN, OP and ON (CKB coupled 1.27 fF to ON and 0.79 fF to OP) was referred to the input through that ratio and did not cancel between the stages | A current-limited tail (a small CKB switch at VDDA, then four always-on 0.30/5 um PMOS in series) and wider inputs (2 x 2.0/0.50 um a side) kept the pair near weak inversion at both levels: shift -0.5 to -0.75 mV extracted at three corners (cmp_alone), random shift about 3.8 mV one sigma (4 samples, typical, schematic). Not landed: in the pixel's benches this comparator raised detnode to 0.70 mV in the low range (limit 0.5, with the first-cut DAC), the operating points of detnode and skim_trim failed with it, the decision-latch bench missed once at fast, and the stand-in's head of the frame stopped twice at its tail's midpoint (xcmp.t1). The first-cut comparator stays; it is now drawn itself (the two rows below) |
+| Drawn first-cut comparator: offset shift +46 mV (cmp_alone, typical, extracted, first drawing) | CKB ran on one track on the ON side (0.80 fF to OP against 1.32 fF to ON), and XP stood beside a tail strip while XN stood beside a latch device (8.65 against 9.33 fF of wiring) | CKB on two tracks symmetric about TAIL, joined by XCKP's drain drops; the P N N P input units between the tail's halves so each drain has the same neighbours: XP/XN 8.54/8.57 fF, shift -3.75, -3.25 and -4.25 mV at typical, slow and fast (signoff run signoff/cmp.toml) |
+| detnode 0.72 mV in the low range (limit 0.5) with the drawn comparator in the pixel (typical) | RSTh ran beside the inputs (3.85 fF to INP); its falling edge at the end of reset kicked VOUT through C_CDS | VRST tracks either side of INP and INN, RSTh at the bottom (0.43 fF to INP): detnode 0.149 / 0.242 mV high / low at typical. The not-landed comparator's 0.70 mV may have had the same cause (not checked) |
 | The comparator decided 0 for an input 128 mV high | At the default reltol the 2 ns decision was taken in 1 ns steps | Its benches set reltol 1e-4; the tighter 1e-5 runs stopped on the timestep stall, so 1e-4 is shown better than the default only |
 | A long tail device at the clock edge pulled TAIL to -3 V | A 20 um channel whose gate or source takes a 3.3 V step dumps its channel charge onto the far node in the quasi-static model | Long devices kept away from edges: the switch at VDDA, the limiter split into 5 um units between the switch and TAIL |
 | The comparator's first compare after a reset or a level change sits off its threshold | TAIL rests where the previous compare left it | Its bench scores only after two compares at the same level; in the pixel the first compare of each stage sees this, a term for the model |
-
 | The DAC drew about 21 pC from VDDA a packet | Its starved delay nodes ramp at about 7 V/us through minimum restore inverters (72 uA at the crossing) and the gates after them | Each restore is now a long, narrow first stage (W 0.5 / L 4 um, 3.3 uA at the crossing), a W 0.5 / L 2 um stage and a minimum inverter; the delay capacitors are gone, 160 nA into the first stage's gates giving about 0.13 us. 2.03 pC a packet at typical in both ranges (about 0.05 uW at 10 nA), four packets -0.143 % high and -0.377 % low, last packet +0.121 % high (packet bench, typical, CTIA and array extracted) |
-| Ending BOOST once BP has settled (FC8) broke DR1 in the low range | S rings for about 5 us after BP's ramp, and TP carries the high-range section parked on VRST, so the packet moves about 1 % per microsecond of earlier release (+0.72 % at 2.5 us, -0.75 % at 3.7 us); in the high range BP reaches 2.59 V about 4.8 us after XFR rises and S settles within 0.5 mV only at 5.9 us of the 6.05 us half clock | Not landed: BOOST lasts to XFR's fall. A shorter boost needs faster low-range settling of S under boost (CTIA) or the high-range section lifted off TP in the low range (caps, DAC park); a self-snapping restore stopped the simulator at every snap |
+| Ending BOOST once BP has settled (FC8) broke DR1 in the low range | S rings for about 5 us after BP's ramp (the boost's switched legs kick the shared bias lines, section 9), and TP carries the high-range section parked on VRST, so the packet moves about 1 % per microsecond of earlier release (+0.72 % at 2.5 us, -0.75 % at 3.7 us); in the high range BP reaches 2.59 V about 4.8 us after XFR rises and S settles within 0.5 mV only at 5.9 us of the 6.05 us half clock | Not landed: BOOST lasts to XFR's fall. A shorter boost needs faster low-range settling of S under boost (CTIA) or the high-range section lifted off TP in the low range (caps, DAC park); a self-snapping restore stopped the simulator at every snap |
+
+## 9. The packet's growth with the signal (FC10) and the kicked bias lines
+
+Diagnosis runs: scratch copies of the packet bench's single-packet run (typical, CTIA and
+array extracted, packet at clock 8, 1 nA and 19 nA a range), with S, BP, TP, VBN and VBP
+of the slice with the packet (A) and the one without (B) saved; the integrals below are
+arithmetic on those waveforms. Nothing here is a sign-off run.
+
+- **What FC10 is.** While BOOST is on, S sits I/gm off VRST with the boosted gm (about
+  13 uS); slice B, and the pixel between packets, sits at I/gm with the quiescent gm
+  (3.4 uS). The signal thus moves S by I_SIG (1/gm - 1/gm_boost) for as long as BOOST
+  lasts, and the bolometer (10 MOhm) takes the difference: at 19 nA against 1 nA, S(A) -
+  S(B) was 4.4 mV higher through the high range's 4.4 us ramp and 1.3 mV higher (low
+  range) for the 4 us that BOOST lasts after the ramp. The extra charge through the
+  detector came to 2.5 fC of the 1.0 pC packet in the high range and 0.81 fC of the
+  0.25 pC packet in the low range (0.25 % and 0.32 %); the release term (the packet is
+  C_DAC (VSAT - V_S at release), architecture, "The summing node is the detector") and
+  the settling below take back about 0.17 %, leaving the bench's -0.089 % and -0.139 %.
+  The term grows with the boost's duration, which is also most of the boost's charge
+  (9.2 pC a packet, about 0.22 uW at 10 nA, against the plan's 0.08 uW).
+- **Why BOOST cannot end sooner (the low-range "ringing" of section 8).** Switching the
+  boost legs kicks the shared bias lines: VBN rose 18 mV and VBP fell 29 mV at BOOST's
+  start, and at its end VBP rose 21 mV and VBN fell 9 mV; they recover over 5-10 us
+  (still 5.2 and 3.2 mV off at the packet bench's read point, 108.7 us). In weak
+  inversion an 18 mV step on VBN changes every VBN-biased current by a factor of about
+  1.7, so S and VOUT wander for microseconds after the ramp; that is what the low
+  range's slow "ringing" was. With the CTIA's boost legs fed from an ideal copy of VBP
+  and VBN (diagnosis only), the lines moved 3-7 mV at BOOST's start and settled within
+  0.1 mV by 4 us; S settled 2 us after the boost's start and stayed there; the kick at
+  BOOST's end remained (18 mV on VBN), from the DAC's and the folding sinks' switched
+  drains.
+- **What it means in the array.** The lines are shared by the 256 pixels of a column, and
+  only the pixels that take a packet kick them: each pixel's packet and settling then
+  depend on how many others take one at the same clock. A column's line carries 256
+  pixels' gates behind the bias block's diode of about 1 uS, a time constant of the order
+  of 100 us (an estimate from the gate areas), so such kicks would add up over clocks
+  rather than recover within one. A fix therefore has to keep the charge off the line
+  (legs that do not swing their gate's neighbours, or a bias held on a capacitor in each
+  pixel), not only recover it faster. This crosstalk is not yet
+  simulated (no multi-pixel bench).
+- **Tried, not kept.** The boost legs' units resized to the same W/L at L = 1 um
+  (0.62/1 um for each 5/8 um unit), to cut their gate-drain coupling: the kick on VBP
+  fell to 6 mV but the short devices' currents no longer kept the sinks above half the
+  boosted tail, and S was thrown 136 mV (the CTIA slewed). Recorded attempts on FC10:
+  (1) BOOST ended once BP settled (section 8); (2) this resize; (3) below.
+- **The held bias, tried on the extracted netlist (diagnosis, not landed).** The boost
+  legs' gates on nodes of their own, joined to VBP and VBN by a minimum switch each
+  that opens while BOOST is on (scratch copy of the extracted CTIA; the drawn layout
+  does not have it): the shared lines moved 4 mV at BOOST's start and were back within
+  0.1 mV 2 us later, S settled about 3 us after BOOST's start and then held (1.7-2.4 mV,
+  the signal's term above), and at the packet bench's read point the lines were 0.04
+  and 0.42 mV off (against 5.2 and 3.2 mV). The held nodes themselves took +29 and
+  -43 mV, the same at every packet; the reconnection at BOOST's end still kicked the
+  lines by 13 and 21 mV for about 3 us, so the switches should close only after the
+  legs have turned off. This is the fix to draw; it is the third recorded attempt.
+- **Fix to build.** Keep the switching charge off the shared lines: the boost legs' bias
+  held on a small capacitor in each pixel, connected to the line only between packets (so
+  a kick lands on that pixel's own node and is undone when BOOST ends), or boost legs on
+  lines of their own that nothing else loads, with the column line's kick budgeted; then
+  end BOOST by the DAC's own timing once S has settled (about 2 us in the low range),
+  which shortens the FC10 term and the boost charge together. This changes the CTIA's
+  drawn layout and the pixel's ports, and is not yet done.
+
+## 10. The sign-off's cost
+
+CI may run on two cores, so its simulations must sum to at most 180 CPU-minutes; the
+run before this cut took 181 minutes of user time in all. The packet bench is most of
+it (six runs, 11 to 20 CPU-minutes each).
+
+| failure | cause | fix |
+|---|---|---|
+| A packet run costs 725 s at typical, high range (1213 s at slow, low range) | `tran 10n` with no maximum step forces about 1,214 points through every quiet clock, two thirds of the bench; each packet clock takes about 1,650 points, 200 of them rejected (rusage per clock of a scratch copy) | Not cut. A 200 ns maximum step took 24-28 % of the CPU, but moved the packet figures by up to 3 % of their limits (enough to flip the low range's last packet at typical from +0.302 to +0.298 %) and stopped on the timestep stall at node HIR at the packet's closing edge (typical, high range, 102.913 us; slow, low range, 97.110 us) |
+| A 50 ns maximum step (about half the CPU: 291-358 s a run against 808 s at typical, high range) stopped at typical in both ranges (109.25 us high, 97.13 us low) | The timestep stall (section 6) at the packet's edges | Not kept |
+| A shorter timeline (reset to clock 1.5, a two-clock precharge at twice the current, the packet at clock 4; about 30 % fewer points) stopped at node HIR | The timestep stall (section 6) at the packet's closing edge, typical, both ranges (115.15 us high, 54.6 us low): any change of the trajectory moves where it strikes | Not kept; the bench keeps its timeline. The cut is taken elsewhere: the conversion's skimming trim leaves out the two VDDSK runs it does not use, and the comparator's mismatch rows take 3 samples a corner in place of 4 |
