@@ -55,11 +55,13 @@ XLRNN  0      rsth   0      0     sg13_hv_nmos  w=0.50u  l=0.45u  m=255
 XLRNP  vdda   rsth   vdda   vdda  sg13_hv_pmos  w=1.00u  l=0.45u  m=255
 CWRST  rsth   0      1p
 
-* comparator, VOUT 20 mV above VTH at the first compare, 20 mV below at the second
+* comparator, VOUT 60 mV above VTH at the first compare, 60 mV below at the second:
+* beyond the drawn comparator's offset (-19 to -32 mV extracted at three corners, cmp
+* bench) and its mismatch, so that each compare has one clear answer for the latch
 VTHS   vths   0      PWL(0 {vrst}  4u {vrst}  4.1u {vmid})
 RTH    vths   vth    1k
 CTH    vth    0      2p
-VOUTS  vsrc   0      PWL(0 {vrst}  4u {vrst}  4.1u {vmid+20m}  7.5u {vmid+20m}  7.6u {vmid-20m})
+VOUTS  vsrc   0      PWL(0 {vrst}  4u {vrst}  4.1u {vmid+60m}  7.5u {vmid+60m}  7.6u {vmid-60m})
 ROUT   vsrc   vout   1meg
 COUT   vout   0      100f
 XCMP   vdda 0 vout vth vrst cmph rsth cq cqb  cmp

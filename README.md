@@ -73,7 +73,7 @@ are rerun with `signoff sim signoff/nyalux.toml BENCH --corner CORNER`.
 
 | configuration | row | limit | typical | slow | fast |
 |---|---|---|---|---|---|
-| ctia | ctia_alone.pm_deg, high / low range (deg) | >= 55 | 61.2 / 63.3 | 60.2 / 64.6 | 61.5 / 62.5 |
+| ctia | ctia_alone.pm_deg, high / low range (deg) | >= 55 | 61.0 / 63.3 | 60.1 / 64.6 | 61.3 / 62.5 |
 | caps | caps_alone.ratio_error_pct, high / low range (%) | -2 to 2 | +0.181 / +0.234 | +0.195 / +0.236 | +0.164 / +0.233 |
 | cmp | cmp_alone.failures | 0 | 0 | 0 | 0 |
 | cmp | offset shift, ramp's first step less VMID (mV), printed by cmp_alone | aim 3.9 | -3.75 | -3.25 | -4.25 |
@@ -87,18 +87,21 @@ against the 1.5 uW row; 119,106 timepoints (stage 1: 93,394), 84.5 CPU-minutes
 (`make standin-frame` on the first cut). A frame is thus far from the 15-minute aim
 (FC2, pending). The head of the frame that CI runs (`make standin`: 40 clocks at
 typical, high range, on the blocks' schematic netlists) took 4 packets against
-4.42 due from the charge integrated, with the skim trimmed to 0.073 nA at code 16;
-14,228 timepoints, 10.7 CPU-minutes (run on this design before CI).
+4.42 due from the charge integrated, with the skim trimmed to 0.076 nA at code 16;
+14,487 timepoints (the CI run of commit 4a57efb).
 
-**Pixel rows**, from the CI run of this cut's sign-off (`signoff run
-signoff/nyalux.toml`; CTIA and array extracted, the rest schematic):
+**Pixel rows**, from a CI run of this cut (`.ci/run` on a fresh clone of commit 4a57efb,
+`signoff run signoff/nyalux.toml`; CTIA, array and comparator extracted, the rest
+schematic), except where a row names another run:
 
 | row | figure | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|---|
-| detnode | shift, high / low range (mV) | <= 0.5 | 0.143 / 0.175 | 0.067 / 0.082 | 0.247 / 0.316 | detnode |
-| ctia_pm | phase margin, high / low range (deg) | >= 55 | 67.3 / 63.9 | 66.1 / 64.6 | 67.9 / 63.7 | ctia_loop |
-| skim_residual | residual at the chosen code (nA) | <= 0.4 | 0.067 | no value (pending, 'tool:') | 0.117 | skim_trim |
-| skim_residual_mismatch | 8 samples a corner (nA) | <= 0.4 | see the signoff table | 7 of 8 give a value | see the signoff table | skim_trim |
+| detnode | shift, high / low range (mV) | <= 0.5 | 0.149 / 0.242 | 0.069 / 0.131 | 0.255 / 0.400 | detnode |
+| ctia_pm | phase margin, high / low range (deg) | >= 55 | 67.6 / 64.0 | 66.4 / 64.6 | 68.2 / 63.9 | ctia_loop |
+| skim_residual | residual at the chosen code (nA) | <= 0.4 | 0.069 | 0.167 | 0.125 | skim_trim |
+| skim_residual_mismatch | worst of 8 samples a corner (nA) | <= 0.4 | 0.230 at worst over the 24 samples (fast); 0.005 at best | | | skim_trim |
+| cmp_leakage | CDS switch leakage (pA) | <= 0.2 | 0.0017 | 0.0014 | 0.0032 | cmp |
+| latch_checks | decision latch failures | 0 | 0 | 0 | 0 | declatch, `signoff sim` on commit 4a57efb with the bench's +-60 mV compares (the CI run's +-20 mV compares read 1 failure at each corner: inside the drawn comparator's offset) |
 | conv_typical, conv_corners, power | whole conversion | <= 10 %, <= 25 %, <= 1.5 uW | stops (section 6) | stops | stops | conv |
 | inl, dnl, snr, model_match | model | | not built | | | model |
 
@@ -106,29 +109,32 @@ CTIA operating point (ctia_op, extracted CTIA): gm 3.43 / 4.05 / 3.00 uS, output
 branch 44.4 / 42.6 / 46.1 nA, gain 82.2 / 83.1 / 81.4 dB, quiescent power 1.21 / 1.09 /
 1.34 uW, boosted gm 13.2 / 15.1 / 11.8 uS at typical / slow / fast.
 
-The block figures of the design review are listed below, from the same run. A packet
-run that stops leaves its figure blank; the low-range four-packet run stops at every
-corner, and at fast the low range's last-packet run gives no value either.
+The block figures of the design review, from the same CI run:
 
 | figure | budget | typical | slow | fast | run |
 |---|---|---|---|---|---|
-| CTIA gm (uS) | >= 3 at 70 C | 3.43 | 4.05 | 3.01 | ctia_op |
-| CTIA output branch (nA) | >= 35 | 44.4 | 42.5 | 46.0 | ctia_op |
-| CTIA DC gain (dB) | >= 80 | 82.3 | 83.2 | 81.5 | ctia_op |
+| CTIA gm (uS) | >= 3 at 70 C | 3.43 | 4.05 | 3.00 | ctia_op |
+| CTIA output branch (nA) | >= 35 | 44.4 | 42.6 | 46.1 | ctia_op |
+| CTIA DC gain (dB) | >= 80 | 82.2 | 83.1 | 81.4 | ctia_op |
 | CTIA quiescent power (uW) | 1.0 | 1.21 | 1.09 | 1.34 | ctia_op |
-| CTIA gm with BOOST (uS) | 25 | 13.1 | 14.9 | 11.7 | ctia_op |
-| four packets against 4 C_DAC x 2 V, high / low (%) | 0.5 | -0.143 / -0.377 | -0.052 / -0.362 | -0.217 / -0.409 | packet, CTIA and array extracted |
-| last packet against an ordinary one, high / low (%) | 0.3 | +0.121 / +0.302 | +0.228 / +0.493 | -0.009 / -0.024 | packet, CTIA and array extracted |
-| packet at 19 nA against 1 nA, high / low (%) | 0.1 | -0.092 / -0.143 | -0.051 / -0.104 | -0.137 / -0.195 | packet, CTIA and array extracted |
-| DAC charge from VDDA a packet, high (pC) | | 2.03 | 1.34 | 2.99 | packet, CTIA and array extracted |
-| boost charge a packet, high (pC) | | 9.3 | 9.3 | 9.4 | packet |
-| comparator decision delay (ns) | | stops | stops | 1.13 | cmp |
-| CDS switch leakage (pA) | 0.2 | stops | stops | 0.0032 | cmp |
+| CTIA gm with BOOST (uS) | 25 | 13.2 | 15.1 | 11.8 | ctia_op |
+| four packets against 4 C_DAC x 2 V, high / low (%) | 0.5 | -0.140 / -0.375 | -0.049 / -0.359 | -0.214 / -0.407 | packet |
+| last packet against an ordinary one, high / low (%) | 0.3 | +0.116 / +0.279 | +0.223 / **+0.477** | -0.017 / -0.051 | packet |
+| packet at 19 nA against 1 nA, high / low (%) | 0.1 | -0.093 / **-0.146** | -0.052 / **-0.107** | **-0.138** / **-0.201** | packet |
+| DAC charge from VDDA a packet, high (pC) | | 2.03 | 1.34 | 2.99 | packet |
+| boost charge from VDDA a packet, high / low (pC) | | 8.41 / 9.23 | 8.41 / 9.30 | 8.48 / 9.22 | packet |
+| comparator offset at VMID / at the ramp's first step (mV) | | -23.3 / -27.4 | -19.3 / -22.4 | -27.8 / -31.9 | cmp |
+| comparator decision delay (ns) | | 3.37 | 5.14 | 2.71 | cmp |
 | shifter and column driver swing (% of rail) | >= 90 | 100 | 100 | 100 | shifters |
 | column driver delay (ns) | | 3.10 | 3.95 | 2.73 | shifters |
-| ls_up delay at VDDD 1.08 V, VDDA 3.6 V (ns) | | 2.44 | 2.83 | 2.25 | shifters |
-| bias block power, shared by 256 cells (uW) | | 0.52 | 0.48 | 0.57 | bias |
+| ls_up delay (ns) | | 2.19 | 2.96 | 1.88 | shifters |
 | skimming current settled after power-up (ms) | | 11.5 | 11.3 | 11.6 | bias |
+
+Bold figures miss their budget and stand in `signoff/pending` (dr3_last_packet,
+dr3_signal_packet); the cause of the second is in the design notes, section 9: while
+BOOST lasts, S sits nearer VRST by I_SIG (1/gm - 1/gm_boost), and switching the boost
+legs kicks the shared bias lines. That CI run took 35.5 minutes and 176.7 CPU-minutes of
+user time on 8 cores.
 
 ## 4. Conversion frame
 

@@ -118,7 +118,7 @@ named; no new simulation).
 
 | budget | missed by | what it serves | analysis |
 |---|---|---|---|
-| CTIA quiescent 1.0 uW | 1.21 uW at typical (ctia_op) | the power row, 1.5 uW for the whole pixel at typical | gm >= 3 uS at 70 C (DR7) needs about 280 nA of tail on sg13_hv PMOS in weak inversion, and the output branch >= 35 nA: 370 nA from 3.3 V is 1.22 uW, so the budget cannot be met with the DR7 figure kept. With the plan's other parts (boost 0.08, comparator and shifters 0.12, latch and counter 0.05, shared 0.05 uW) the pixel comes to 1.51 uW and the plan's 0.2 uW margin is spent; on top come the boost, 9.2 pC from VDDA a packet (packet bench, typical, high range) or about 0.22 uW at 10 nA (31 packets a frame, 240 frames a second) against the plan's 0.08, and the DAC, 2.03 pC a packet or about 0.05 uW. By this arithmetic the pixel comes to about 1.70 uW at 10 nA: the power row is missed by the design, not only unmeasured, unless the boost is shortened (section 9) and the CTIA's tail cut; it is judged by the whole conversion (pending) |
+| CTIA quiescent 1.0 uW | 1.21 uW at typical (ctia_op) | the power row, 1.5 uW for the whole pixel at typical | gm >= 3 uS at 70 C (DR7) needs about 280 nA of tail on sg13_hv PMOS in weak inversion, and the output branch >= 35 nA: 370 nA from 3.3 V is 1.22 uW, so the budget cannot be met with the DR7 figure kept. With the plan's other parts (boost 0.08, comparator and shifters 0.12, latch and counter 0.05, shared 0.05 uW) the pixel comes to 1.51 uW and the plan's 0.2 uW margin is spent; on top come the boost, 8.4 pC from VDDA a packet in the high range (packet bench, typical; 9.2 pC in the low range) or about 0.21 uW at 10 nA (31 packets a frame, 240 frames a second) against the plan's 0.08, and the DAC, 2.03 pC a packet or about 0.05 uW. By this arithmetic the pixel comes to about 1.69 uW at 10 nA: the power row is missed by the design, not only unmeasured, unless the boost is shortened (section 9) and the CTIA's tail cut; it is judged by the whole conversion (pending) |
 | BOOST gm 25 uS | 13.1 uS at typical (ctia_op) | DR1 and DR3: the packet's charge taken in without S moving | shown by the packet rows it serves, not by gm: four packets 0.004 % (budget 0.5 %) and the last packet -0.037 % high and +0.112 % low (budget 0.3 %) at typical are met with the lower gm; the packet's growth with the signal (dr3_signal_packet) is the one row missed, and its cause is the boost's duration, not its gm (FC10) |
 | skimming noise 0.08 LSB rms | 0.25 LSB in the high range (a .noise estimate of the skim block, 3.96 fC over T_INT) | the SNR row, 72 dB at 19 nA (stretch 77 dB) | with the architecture's other parts (quantization 0.289, bolometer 0.10, CTIA 0.02, DAC 0.03, comparator 0.03 LSB) the total becomes sqrt(0.289^2 + 0.10^2 + 0.25^2 + 0.02^2 + 0.03^2 + 0.03^2) = 0.40 LSB in place of 0.32, and SNR = 20 log10(4047 / 0.40) = 80.1 dB in place of 82: the row and its stretch still hold with 8 dB and 3 dB to spare. The model (pending) is to confirm it with the .noise figures |
 
@@ -141,6 +141,7 @@ split the kit's 0.30 um minimum width allows.
 | Comparator offset shift between VMID and the ramp's first step +24 to +34 mV extracted (about 2 LSB), against -5 mV on the schematic | The tail was a strong switch, so the input pair ran in strong inversion at a common-mode-dependent I/gm (about 0.3 V at VMID, 0.65 V at the ramp's first step); a charge imbalance on XP, XN, OP and ON (CKB coupled 1.27 fF to ON and 0.79 fF to OP) was referred to the input through that ratio and did not cancel between the stages | A current-limited tail (a small CKB switch at VDDA, then four always-on 0.30/5 um PMOS in series) and wider inputs (2 x 2.0/0.50 um a side) kept the pair near weak inversion at both levels: shift -0.5 to -0.75 mV extracted at three corners (cmp_alone), random shift about 3.8 mV one sigma (4 samples, typical, schematic). Not landed: in the pixel's benches this comparator raised detnode to 0.70 mV in the low range (limit 0.5, with the first-cut DAC), the operating points of detnode and skim_trim failed with it, the decision-latch bench missed once at fast, and the stand-in's head of the frame stopped twice at its tail's midpoint (xcmp.t1). The first-cut comparator stays; it is now drawn itself (the two rows below) |
 | Drawn first-cut comparator: offset shift +46 mV (cmp_alone, typical, extracted, first drawing) | CKB ran on one track on the ON side (0.80 fF to OP against 1.32 fF to ON), and XP stood beside a tail strip while XN stood beside a latch device (8.65 against 9.33 fF of wiring) | CKB on two tracks symmetric about TAIL, joined by XCKP's drain drops; the P N N P input units between the tail's halves so each drain has the same neighbours: XP/XN 8.54/8.57 fF, shift -3.75, -3.25 and -4.25 mV at typical, slow and fast (signoff run signoff/cmp.toml) |
 | detnode 0.72 mV in the low range (limit 0.5) with the drawn comparator in the pixel (typical) | RSTh ran beside the inputs (3.85 fF to INP); its falling edge at the end of reset kicked VOUT through C_CDS | VRST tracks either side of INP and INN, RSTh at the bottom (0.43 fF to INP): detnode 0.149 / 0.242 mV high / low at typical. The not-landed comparator's 0.70 mV may have had the same cause (not checked) |
+| The decision-latch bench read 1 failure at every corner once the comparator was simulated extracted (CI run of commit 4a57efb) | Its second compare put VOUT 20 mV below VTH, inside the drawn comparator's own offset (-19 to -32 mV extracted at three corners, cmp bench; -5 to -13 mV on the schematic), so the comparator answered 1 and the latch, correctly, held a 1 | The bench's compares are +-60 mV, beyond the offset and its mismatch: 0 failures, hold margin 10.7, 16.9 and 8.3 ns at typical, slow and fast (signoff sim declatch). The offset itself cancels between the stages; its shift is the row that matters (cmp_offset_shift) |
 | The comparator decided 0 for an input 128 mV high | At the default reltol the 2 ns decision was taken in 1 ns steps | Its benches set reltol 1e-4; the tighter 1e-5 runs stopped on the timestep stall, so 1e-4 is shown better than the default only |
 | A long tail device at the clock edge pulled TAIL to -3 V | A 20 um channel whose gate or source takes a 3.3 V step dumps its channel charge onto the far node in the quasi-static model | Long devices kept away from edges: the switch at VDDA, the limiter split into 5 um units between the switch and TAIL |
 | The comparator's first compare after a reset or a level change sits off its threshold | TAIL rests where the previous compare left it | Its bench scores only after two compares at the same level; in the pixel the first compare of each stage sees this, a term for the model |
@@ -165,7 +166,7 @@ arithmetic on those waveforms. Nothing here is a sign-off run.
   C_DAC (VSAT - V_S at release), architecture, "The summing node is the detector") and
   the settling below take back about 0.17 %, leaving the bench's -0.089 % and -0.139 %.
   The term grows with the boost's duration, which is also most of the boost's charge
-  (9.2 pC a packet, about 0.22 uW at 10 nA, against the plan's 0.08 uW).
+  (8.4 pC a packet in the high range, about 0.21 uW at 10 nA, against the plan's 0.08 uW).
 - **Why BOOST cannot end sooner (the low-range "ringing" of section 8).** Switching the
   boost legs kicks the shared bias lines: VBN rose 18 mV and VBP fell 29 mV at BOOST's
   start, and at its end VBP rose 21 mV and VBN fell 9 mV; they recover over 5-10 us
