@@ -101,7 +101,7 @@ schematic), except where a row names another run:
 | skim_residual | residual at the chosen code (nA) | <= 0.4 | 0.069 | 0.167 | 0.125 | skim_trim |
 | skim_residual_mismatch | worst of 8 samples a corner (nA) | <= 0.4 | 0.230 at worst over the 24 samples (fast); 0.005 at best | | | skim_trim |
 | cmp_leakage | CDS switch leakage (pA) | <= 0.2 | 0.0017 | 0.0014 | 0.0032 | cmp |
-| latch_checks | decision latch failures | 0 | 0 | 0 | 0 | declatch, `signoff sim` on commit 4a57efb with the bench's +-60 mV compares (the CI run's +-20 mV compares read 1 failure at each corner: inside the drawn comparator's offset) |
+| latch_checks | decision latch failures | 0 | 0 | 0 | 0 | declatch, CI run of commit 4d87d6f, with +-60 mV compares (the +-20 mV compares of 4a57efb read 1 failure at each corner: inside the drawn comparator's offset) |
 | conv_typical, conv_corners, power | whole conversion | <= 10 %, <= 25 %, <= 1.5 uW | stops (section 6) | stops | stops | conv |
 | inl, dnl, snr, model_match | model | | not built | | | model |
 
@@ -134,7 +134,9 @@ Bold figures miss their budget and stand in `signoff/pending` (dr3_last_packet,
 dr3_signal_packet); the cause of the second is in the design notes, section 9: while
 BOOST lasts, S sits nearer VRST by I_SIG (1/gm - 1/gm_boost), and switching the boost
 legs kicks the shared bias lines. That CI run took 35.5 minutes and 176.7 CPU-minutes of
-user time on 8 cores.
+user time on 8 cores; the CI run of commit 4d87d6f, with the same figures apart from
+latch_checks, took 33.8 minutes and 169.1 CPU-minutes and ended green (caps, cmp and ctia
+SIGNOFF PASS, nyalux SIGNOFF OPEN).
 
 ## 4. Conversion frame
 

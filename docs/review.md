@@ -34,7 +34,7 @@ schematic simulations; none is from an extracted layout or the model yet. Runs a
 | FC4 two IBIAS models | every deck includes benches/ibias.inc, 1 uA with 100 MOhm to ground | done: skim_trim, bias, the CTIA benches and conv include it | all benches |
 | FC5 trim without the CTIA's offset | skim_trim on the pixel: ctia, caps, dac and cmp in the loop, code chosen by VOUT's slope at zero signal, C_eff from a known 2 nA | residual 0.069, 0.167 and 0.125 nA at typical, slow and fast; 8 samples a corner with the CTIA's devices in the draw, worst 0.230 nA (limit 0.4); every run solves since the unselected legs' dump was made an NMOS (design notes, section 4) | signoff sim skim_trim, three corners, 8 samples; CTIA, array and comparator extracted |
 | FC6 bias settling | bias bench: a column of 256 skim sources, supplies ramped from zero; conv holds reset for 400 us and prints VSKP at the frame's start and end | the skimming current settles 11.3 to 11.6 ms after power-up (2.8 frames); in the stand-in frame VSKP is 2.354819 V at the frame's start and end | bias, three corners; standin |
-| FC7 the CDS load | ctia_loop, packet, detnode and ctia_op load VOUT with the comparator itself | the CTIA benches carry the comparator instance; phase margins in the README | ctia_loop, packet, detnode |
+| FC7 the CDS load | ctia_loop, packet, detnode and ctia_op load VOUT with the comparator itself, now its extracted layout | the CTIA benches carry the drawn comparator; phase margin 63.9 to 68.2 deg, detnode 0.069 to 0.400 mV at three corners (README) | ctia_loop, packet, detnode; CI run of 4a57efb |
 | FC8 power with boost and slow edges | conv prints power with each part; the packet bench prints the DAC's and the boost's charge | stand-in frame at 10 nA, typical, high range, first-cut DAC: 2.01 uW (cell VDDA 1.99, VDDD 0.003, bias share 0.002, driver share 0.017 uW) against 1.5 uW; see the README for the reworked DAC | standin, typical; packet |
 | FC9 skimming reference supply | skim_trim with VDDSK 10 mV above and below VDDA | residual moves by 0.0006 nA (typical), 0.0002 nA (slow) and 0.0024 nA (fast) | skim_trim, three corners |
 | FC10 packet grows with the signal | packet bench, 19 nA against 1 nA; scratch copies of its single-packet run with S, VBN and VBP saved | unmet (-0.092 % high, -0.143 % low at typical; see the README). Cause found: BOOST moves S by I_SIG (1/gm - 1/gm_boost) for its whole 6 us and the bolometer takes the difference; BOOST cannot be shortened while its switched legs kick the shared bias lines by 18-29 mV (design notes, section 9). Three attempts recorded; the third (a bias held in the pixel for the boost legs) quiets the lines on a scratch copy and waits to be drawn | packet; scratch diagnosis runs, typical |
@@ -73,6 +73,7 @@ one nominal run each). Crossings: ss_cold_hi (ss, -20 C, 3.6 / 1.32 V, wcs), ss_
 | skim_trim residual nA (<= 0.4) | 0.131 | 0.020 | 0.170 | 0.166 (was: operating point failed, before the skim's dump was made an NMOS) | 0.117 |
 | shifters swing % (>= 90) | 100 | 100 | 100 | 100 | 100 |
 | declatch failures (0) | 0 | 0 | 0 | 0 | 0 |
+| declatch failures (0), drawn comparator, +-60 mV compares / hold margin ns | 0 / 9.3 | 0 / 17.7 | 0 / 12.2 | 0 / 16.9 | 0 / 8.3 |
 | bias startup error % (<= 1) / settling ms | 1e-4 / 11.25 | 1e-4 / 12.26 | 1e-4 / 11.67 | 1e-4 / 11.27 | 1e-4 / 11.65 |
 | caps_alone %, low / high (+-2) | 0.24 / 0.19 | 0.23 / 0.19 | 0.23 / 0.16 | 0.23 / 0.16 | 0.24 / 0.19 |
 | ctia_alone PM deg, low / high (>= 55) | 64.4 / 60.0 | 63.7 / 64.7 | 62.7 / 61.6 | 64.8 / 56.8 | 63.4 / 64.5 |
