@@ -172,8 +172,8 @@ of thick-oxide devices (section 6).
 | ctia | VDDA VSS S DET VOUT VRST CX VBP VCP VCN VBN RSTh INTh HIRh BOOSTh | PMOS-input folded cascode, reset T-switch, DET steering, range switch, boost legs, drawn |
 | caps | S VOUT CX TP BP BH BL TI H0..H3 L0..L3 LM0 LM1 VRST VSS | cap_cmim array: C_INT, C_DAC and compensation in common centroid inside a ring of dummies, trim legs, INT-gated legs, drawn |
 | dac | VDDA VSS S TP BP ... VRST VSAT VBP VBN PKh INTh HIRh PKT0h..PKT3h BOOSTh | two-phase packet transfer with current-limited BP, local ordering delays restored by long, narrow stages, and BOOST for the packet |
-| cmp | VDDA VSS VOUT VTH VRST CMPh RSTh Q QB | CDS capacitors and PMOS-input StrongARM |
-| skim | VDDSK VSS DET VSKP VSKC SKT4h..SKT0h | cascoded PMOS base and binary splitter legs, 0.2 nA step |
+| cmp | VDDA VSS VOUT VTH VRST CMPh RSTh Q QB | CDS capacitors and PMOS-input StrongARM, drawn |
+| skim | VDDSK VSS DET VSKP VSKC SKT4h..SKT0h | cascoded PMOS base and binary splitter legs, 0.2 nA step; an unselected leg dumped to VSS by an NMOS |
 | bias | VDDA VDDSK VSS IBIAS VBP VCP VCN VBN VSKP VSKC | shared mirrors from IBIAS, no self-biased loop, skimming reference on VDDSK |
 | counter | VDDD VSS CNT D CLR STG SHIFT SCK DOUT | 7/6-bit saturating static ripple counter with serial read, 296 thick-oxide devices |
 | declatch | VDDD VSS D EN LRST Q | 1.2 V decision latch |
@@ -189,12 +189,9 @@ extracted, capacitance only):
 |---|---|---|---|---|---|
 | ctia | input pair 2 + 2 fingers A B B A in one well; sinks and mirrors side by side in one orientation | 4039 | 480 | 0 errors | match |
 | caps | 8 x 4 common-centroid block (C_INT low, C_INT high, compensation and C_DAC each centred) inside a ring of 28 dummies | 6237 | 344 | 0 errors | match |
+| cmp | inputs as two 0.30/0.50 um units a side, P N N P between the tail's halves; mirror-image halves; clock symmetric about TAIL; VRST tracks beside the inputs | 632 | 81.7 | 0 errors | match |
 
 ![ctia](docs/layout_ctia.png) ![caps](docs/layout_caps.png) ![cmp](docs/layout_cmp.png)
-
-The comparator (632 um2, DRC 0, LVS match) has each input split into two 0.30/0.50 um
-units in common centroid (P N N P between the tail's halves), its clock drawn
-symmetric about TAIL, and its reset line kept off the inputs (design notes, section 8).
 
 ## 6. Verification
 
@@ -219,7 +216,8 @@ time and its timepoints phase by phase. The measurement code in `scripts/` has u
 tests in `tests/`.
 
 **The timestep stall.** No whole transistor conversion finishes with the kit's models;
-every conv run stops within the first microseconds of the supply ramp. The cause was
+in the CI run of commit 4d87d6f five of the six conv runs stopped within the first
+microsecond of the supply ramp, and the sixth (fast, low range) at 545 us. The cause was
 found with probed builds of the kit's PSP103 source (design notes, "The timestep
 stall"). The compiled model has no voltage limiting, so a Newton attempt can land
 volts off; in thick oxide the diverged attempt reaches a VDS of 6 V and more, where the
@@ -228,8 +226,10 @@ than one, and the iterate does not come back; ngspice 45 then starts every small
 retry of an OSDI device from that iterate, so one such attempt ends the run.
 `tests/test_stall_cases.py` keeps the smallest cases (the kit's scan flop, and the
 pixel's counter at power-up, `tests/cases/stall_counter_powerup.sp`) and shows each
-part. The conv rows, the counter bench, the low-range packet runs and some comparator
-runs stand in `signoff/pending` with a reason starting 'tool:' that names the term.
+part. The conv rows (conv_typical, conv_corners, power) and the counter bench stand in
+`signoff/pending` with a reason starting 'tool:' that names the term. One failure once
+listed there was a circuit fault instead (the skimming trim at slow, design notes,
+section 4).
 
 **The stand-in.** `scripts/conv_standin.py` copies the kit's models into `build/`,
 sets swimpact = 0 on every MOS card of the copy and runs the conv bench's own code on
@@ -246,10 +246,11 @@ diverged step moved a latch with no input change (design notes).
 The frame's event times are checked by `tests/test_sequencer_frame.py`, which runs the
 sequencer RTL in Icarus through `benches/seq_events.sv`.
 
-Planted faults: `tests/faults/caps_compensation_short.patch` leaves two of the eight
-compensation units, and `ctia_loop` catches it; `tests/faults/caps_centroid_unit_swapped.patch`
-types one C_INT unit of the common-centroid map on the wrong plate net, and LVS of the
-drawn array catches it.
+Planted faults: `tests/faults/ls_up_strong_loads.patch` gives ls_up's cross-coupled
+loads the output inverter's PMOS size, so the 1.2 V pull-downs can no longer overpower
+them, and the shifter swing row (dr2_shifter_swing) catches it;
+`tests/faults/caps_centroid_unit_swapped.patch` types one C_INT unit of the
+common-centroid map on the wrong plate net, and LVS of the drawn array catches it.
 
 The design-review findings and the runs that show them are in the review table,
 "Nyalux review results"; design failures with their causes and fixes are in "Nyalux
