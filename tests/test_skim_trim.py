@@ -109,17 +109,11 @@ def fake_ngspice(tmp_path, body):
                 SIGNOFF_NETLIST="cells.spice")
 
 
-def test_command_prints_figures(tmp_path):
-    env = fake_ngspice(tmp_path, f"cat {CASES / 'skim_search.log'}")
-    done = subprocess.run([sys.executable, str(SCRIPT)], env=env,
-                          capture_output=True, text=True)
-    assert done.returncode == 0
-    assert done.stdout.splitlines() == SEARCH_FIGURES
-
-
-def test_command_takes_an_operating_point_found_by_gmin_stepping(tmp_path):
-    # Every run's operating point needs gmin stepping; that alone is no failure.
-    env = fake_ngspice(tmp_path, f"cat {CASES / 'skim_gmin_stepping.log'}")
+# skim_gmin_stepping.log: every run's operating point needs gmin stepping; that
+# alone is no failure.
+@pytest.mark.parametrize("log", ["skim_search.log", "skim_gmin_stepping.log"])
+def test_command_prints_figures(tmp_path, log):
+    env = fake_ngspice(tmp_path, f"cat {CASES / log}")
     done = subprocess.run([sys.executable, str(SCRIPT)], env=env,
                           capture_output=True, text=True)
     assert done.returncode == 0
