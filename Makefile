@@ -7,7 +7,7 @@ BUILD   := build
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl lint layout png conv standin standin-frame standin-all test pytest signoff pending clean
+.PHONY: all deps rtl lint layout png conv standin standin-all test pytest signoff pending clean
 
 all: rtl lint
 
@@ -48,27 +48,39 @@ docs/layout_%.png: $(BUILD)/gds/%.gds scripts/layout_png.py
 conv: deps all
 	$(SIGNOFF) sim signoff/nyalux.toml conv --corner typical --at hirange=1
 
-# Stand-ins for the whole conversion while ngspice cannot finish a frame with the
-# kit's models: the conv bench's own code on a scratch copy of the models with
-# impact ionisation off. They sign nothing (scripts/conv_standin.py says why).
-# standin: the head of the frame, 40 clocks at typical, high range, packets counted
-# against the charge integrated (CI runs it, about 10 minutes).
-# standin-frame: one whole frame (about 85 CPU-minutes); standin-all: every corner
-# and range, outside CI, results recorded in the README.
-STANDIN_CORNER ?= typical
-STANDIN_RANGE  ?= 1
-standin: deps all
-	$(PYTHON) scripts/conv_standin.py --corner typical --hirange 1 --clocks 40 \
-	  --out $(BUILD)/standin-head
+# Stand-in for the whole conversion while ngspice cannot finish a frame with the
+# kit's models: the conv bench itself, through signoff sim, on a scratch copy of the
+# models with impact ionisation off. It signs nothing (scripts/conv_standin.py says
+# why). standin: one whole frame at typical, high range (CI runs it); standin-all:
+# every corner and range, outside CI, results recorded in the datasheet.
+standin: deps all layout
+	$(PYTHON) scripts/conv_standin.py --corner typical --hirange 1 --out $(BUILD)/standin
 
-standin-frame: deps all
-	$(PYTHON) scripts/conv_standin.py --corner $(STANDIN_CORNER) --hirange $(STANDIN_RANGE)
-
-standin-all: deps all
+standin-all: deps all layout
 	@status=0; for corner in typical slow fast; do for range in 1 0; do \
 	  $(PYTHON) scripts/conv_standin.py --corner $$corner --hirange $$range \
 	    --out $(BUILD)/standin-$$corner-$$range || { echo "standin $$corner $$range: failed"; status=1; }; \
 	done; done; exit $$status
+
+# Long records of the model, outside CI: the model bench at one corner and
+# temperature, then DNL at 256 hits a code, SNR over 10000 frames and the transfer
+# curve over every code, both ranges; results recorded in the datasheet
+MODEL_CORNER ?= typical
+MODEL_TEMP   ?= 27
+MODEL_HITS   ?= 256
+MODEL_FRAMES ?= 10000
+
+.PHONY: model-records
+model-records: deps layout
+	@status=0; for range in 1 0; do \
+	  out=$(BUILD)/model-records/$(MODEL_CORNER)-$(MODEL_TEMP)-$$range; \
+	  $(SIGNOFF) sim signoff/nyalux.toml model --corner $(MODEL_CORNER) -j 1 \
+	    --at hirange=$$range --at temp=$(MODEL_TEMP) --out $$out/sim || status=1; \
+	  $(PYTHON) scripts/model.py --parameters $$out/sim/spec/model/*/model_parameters.txt \
+	    --out $$out --dnl-hits $(MODEL_HITS) --snr-frames $(MODEL_FRAMES) \
+	    --transfer $$out/transfer.csv > $$out/figures.txt \
+	    || { echo "model-records $$range: failed"; status=1; }; \
+	done; exit $$status
 
 # Crossings of the specification's supply and temperature ranges (benches/crossed.toml),
 # outside CI: each block's shortest bench once at each crossing, the long benches once

@@ -1,10 +1,12 @@
 * ============================================================
 * pixel.spice  Nyalux unit cell, the blocks joined
 * ============================================================
+* pixel_core is the analog path with its shifters, from the static pins and the
+* column lines to the decision DEC and back from the packet request PK; pixel adds
+* the 1.2 V logic that answers the comparator.
 
-.subckt pixel VDDA VDDSK VDDD VSS DET VRST VSAT VTH VBP VCP VCN VBN VSKP VSKC
-+ RSTh INTh CMPh CMP XFR CNT STG CLR SHIFT SCK HIRANGE SKT4 SKT3 SKT2 SKT1 SKT0
-+ PKT3 PKT2 PKT1 PKT0 DOUT
+.subckt pixel_core VDDA VDDSK VDDD VSS DET VRST VSAT VTH VBP VCP VCN VBN VSKP VSKC
++ RSTh INTh CMPh HIRANGE SKT4 SKT3 SKT2 SKT1 SKT0 PKT3 PKT2 PKT1 PKT0 DEC PK
 
 * static pins up to 3.3 V
 XLHIR  VDDD VDDA VSS HIRANGE HIRh  ls_up
@@ -32,17 +34,28 @@ XCMP   VDDA VSS VOUT VTH VRST CMPh RSTh Q QB cmp
 
 * decision down to 1.2 V, packet request back up
 XLDN   VDDD VDDA VSS Q DEC ls_dn
-XPKG   VDDD VSS DEC XFR STG PK pkgate
 XLPKT  VDDD VDDA VSS PK PKh ls_up
-
-* decision latch and counter
-XLAT   VDDD VSS DEC CMP CLR QL declatch
-XCNT   VDDD VSS CNT QL CLR STG SHIFT SCK DOUT counter
 
 * estimated wire loads
 CWS    S     VSS 2f   $ estimated wire load, summing node to four blocks
 CWOUT  VOUT  VSS 3f   $ estimated wire load, CTIA output to C_INT and C_CDS
 CWDEC  DEC   VSS 1f   $ estimated wire load, decision to gate and latch
 CWPK   PKh   VSS 1f   $ estimated wire load, packet request to the DAC
+
+.ends pixel_core
+
+
+.subckt pixel VDDA VDDSK VDDD VSS DET VRST VSAT VTH VBP VCP VCN VBN VSKP VSKC
++ RSTh INTh CMPh CMP XFR CNT STG CLR SHIFT SCK HIRANGE SKT4 SKT3 SKT2 SKT1 SKT0
++ PKT3 PKT2 PKT1 PKT0 DOUT
+
+* analog path
+XCORE  VDDA VDDSK VDDD VSS DET VRST VSAT VTH VBP VCP VCN VBN VSKP VSKC
++      RSTh INTh CMPh HIRANGE SKT4 SKT3 SKT2 SKT1 SKT0 PKT3 PKT2 PKT1 PKT0 DEC PK pixel_core
+
+* packet request, decision latch and counter
+XPKG   VDDD VSS DEC XFR STG PK pkgate
+XLAT   VDDD VSS DEC CMP CLR QL declatch
+XCNT   VDDD VSS CNT QL CLR STG SHIFT SCK DOUT counter
 
 .ends pixel

@@ -2,17 +2,22 @@
 # conv.py  Skim trim, then one whole transistor conversion
 # ============================================================================
 """Command bench conv: trims the skimming source, converts 10 nA (high range)
-or 2.5 nA (low range) through the whole pixel with the sequencer in d_cosim,
-and prints code, error_pct and power_uw with each of its parts."""
+or 2.5 nA (low range) through the whole pixel, and prints code, error_pct and
+power_uw with each of its parts."""
 
 import argparse
+import math
 import os
 import pathlib
+import re
 import resource
-import subprocess
 import sys
 
+import conv_standin
 import conversion
+import corner as corners
+import frame_power
+import simulate
 import skim_trim
 import spicelog
 
@@ -28,11 +33,12 @@ SIGNAL = {1: 10e-9, 0: 2.5e-9}
 PACKET_TRIM = 8
 
 T = conversion.CLOCK_PERIOD
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
-# Power-up: supplies ramp from zero, then the sequencer is held in reset (the
-# CTIA shorted, the counter cleared) until the shared bias has settled.
-RAMP = 1e-6
-SETTLE = 400e-6
+# The frame starts from the bench's operating point with the sequencer in reset,
+# so the shared bias has settled at time zero; its settling after power-up is the
+# bias bench's.
+SETTLE = 0.0
 
 
 def posedge(k):
@@ -41,26 +47,8 @@ def posedge(k):
 
 
 FRAME_END = posedge(344)
-CLOCK_FILE = "clock.txt"
 EDGE = 20e-9
 TSTEP = "0.5u"
-
-
-def clock_events():
-    """d_source lines: time, CLK, RST_N. RST_N falls after time zero and rises
-    inside clock 0's low half; the clock starts at the end of the settling."""
-    release = SETTLE + 1.25 * T
-    lines = ["0 0s 1s", "2e-9 0s 0s"]
-    time = posedge(0)
-    level = 1
-    while time < FRAME_END + T:
-        if time > release and lines[-1].split()[2] == "0s":
-            lines.append(f"{release:.9g} {1 - level}s 1s")
-        lines.append(f"{time:.9g} {level}s {'0s' if time < release else '1s'}")
-        time += T / 2
-        level ^= 1
-    return "\n".join(lines) + "\n"
-
 
 # Phases of the frame for the timepoint count: name, first and last posedge
 PHASES = (("reset", 0, 4), ("stage1", 4, 261), ("shift1", 261, 268),
@@ -69,7 +57,7 @@ PHASES = (("reset", 0, 4), ("stage1", 4, 261), ("shift1", 261, 268),
 
 def threshold_points():
     """VTH: VRST in reset, VMID in stage 1, then the 64-step ramp."""
-    points = [(0.0, 0.0), (RAMP, V_RST), (posedge(4), V_RST), (posedge(4) + EDGE, V_MID),
+    points = [(0.0, V_RST), (posedge(4), V_RST), (posedge(4) + EDGE, V_MID),
               (posedge(261), V_MID), (posedge(261) + EDGE, V_RST)]
     level = V_RST
     for step in range(1, 65):
@@ -92,10 +80,6 @@ def threshold_pwl():
     return " ".join(f"{time:.9g} {value:.9g}" for time, value in threshold_points())
 
 
-def ramp(level):
-    return [(0.0, 0.0), (RAMP, level)]
-
-
 def sample_lines():
     lines = []
     for k in conversion.PACKET_CLOCKS + conversion.RAMP_CLOCKS:
@@ -103,93 +87,307 @@ def sample_lines():
     return "\n".join(lines)
 
 
-SEQUENCER = """* Clock and reset of the sequencer, digital events only
-* The clock reaches no transistor, so it is given as events: analog clock
-* edges would cost the solver a restart each without changing any node.
-aclk     [clk_d rstn_d] clock_reset
-.model clock_reset d_source input_file="{clock_file}"
+# ----------------------------------------------------------------------------
+# Sequencer replay
+# ----------------------------------------------------------------------------
+# The sequencer's outputs in the order seq_events.sv writes them, their levels
+# while it is held in reset, and the line each drives through its driver: a
+# column driver (3.3 V) or a row driver (1.2 V). CMP drives one of each.
+OUTPUTS = ("rst", "int", "cmp", "xfr", "cnt", "stg", "clr", "shift", "sck")
+RESET_LEVELS = {"rst": "1s", "int": "0s", "cmp": "0s", "xfr": "0s", "cnt": "0s",
+                "stg": "1s", "clr": "1s", "shift": "0s", "sck": "0s"}
+SEQUENCER_EVENTS = "sequencer.txt"
 
-* Sequencer in d_cosim
-aseq     [clk_d rstn_d] [rst_d int_d cmp_d xfr_d cnt_d stg_d clr_d shift_d sck_d frame_d] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["{sequencer}"]
 
-* Bridges, standing in for the sequencer's output cells
-* Before the sequencer's reset the outputs are unknown. RST and CLR read high
-* then and the rest low, the reset state.
-aoutl    [int_d cmp_d xfr_d cnt_d stg_d shift_d sck_d] [int_a cmp_a xfr_a cnt_a stg_a shift_a sck_a] bridge_low
-aouth    [rst_d clr_d] [rst_a clr_a] bridge_high
-.model bridge_low dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=2n t_fall=2n
-.model bridge_high dac_bridge out_low=0 out_high={vddd} out_undef={vddd} t_rise=2n t_fall=2n
+def replayed_events(events_text):
+    """d_source lines of the sequencer's outputs from its own RTL run
+    (benches/seq_events.sv), shifted by SETTLE. Before the sequencer's reset its
+    outputs are unknown; they are given their reset levels, as the bench holds it
+    in reset from the start."""
+    rows = [line.split() for line in events_text.splitlines() if line.strip()]
+    if not rows:
+        raise ValueError("no sequencer events")
+    lines = ["0 " + " ".join(RESET_LEVELS[name] for name in OUTPUTS)]
+    for row in rows:
+        if len(row) != 1 + len(OUTPUTS):
+            raise ValueError(f"garbled sequencer event: {' '.join(row)}")
+        try:
+            time = float(row[0]) + SETTLE
+        except ValueError:
+            raise ValueError(f"garbled sequencer time: {row[0]}") from None
+        levels = row[1:]
+        if any(level not in ("0s", "1s", "Us") for level in levels):
+            raise ValueError(f"garbled sequencer level: {' '.join(row)}")
+        if "Us" in levels:
+            if time > SETTLE + T:
+                raise ValueError(f"sequencer output unknown at {time:.6g} s, after its reset")
+            continue
+        if time <= float(lines[-1].split()[0]):
+            raise ValueError(f"sequencer events out of order at {time:.6g} s")
+        lines.append(f"{time:.12e} " + " ".join(levels))
+    return "\n".join(lines) + "\n"
+
+
+def run_sequencer_events(workdir):
+    """The sequencer's output events over one frame, from benches/seq_events.sv."""
+    binary = workdir / "seq_events.vvp"
+    simulate.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "benches" / "seq_events.sv"),
+                  str(ROOT / "rtl" / "nyalux_seq.sv")], workdir, simulate.TOOL_TIMEOUT)
+    simulate.run(["vvp", "-n", str(binary)], workdir, simulate.TOOL_TIMEOUT)
+    return (workdir / "sequencer_events.txt").read_text()
+
+
+# ----------------------------------------------------------------------------
+# Column and row lines
+# ----------------------------------------------------------------------------
+# Each line: the sequencer output that drives it, its driver, and its load, 1 pF
+# of wire and the other 255 cells' gates (estimated).
+LINES = (
+    ("rsth",  "rst",   "coldrv", 3e-12),
+    ("inth",  "int",   "coldrv", 3e-12),
+    ("cmph",  "cmp",   "coldrv", 3e-12),
+    ("cmp",   "cmp",   "rowbuf", 5e-12),
+    ("xfr",   "xfr",   "rowbuf", 5e-12),
+    ("cnt",   "cnt",   "rowbuf", 6e-12),
+    ("stg",   "stg",   "rowbuf", 5e-12),
+    ("clr",   "clr",   "rowbuf", 8e-12),
+    ("shift", "shift", "rowbuf", 12e-12),
+    ("sck",   "sck",   "rowbuf", 7e-12),
+)
+
+SEQUENCER = """* Sequencer outputs replayed from its own RTL run
+aseq     [{digital}] sequencer
+.model sequencer d_source input_file="{events}"
 """
 
 
-def circuit(corner, high_range, trim_code, controls):
-    """The bench around the pixel, its sequencer given as `controls`."""
+def sequencer_text(workdir):
+    return SEQUENCER.format(digital=" ".join(f"{name}_d" for name in OUTPUTS),
+                            events=workdir / SEQUENCER_EVENTS)
+
+
+def drivers_text(drivers):
+    """Column and row drivers from the characterisation runs. A column driver's
+    line reaches transistors, so it is an analog node with its load; a row line
+    reaches only the pixel's event-driven logic in this bench, so it is a digital
+    node, its transition at the time the transistor driver's line crossed half
+    its swing. Each driver's energy is counted from its transistor run."""
+    lines = []
+    for line, output, cell, load in LINES:
+        figures = drivers[line]
+        if cell == "coldrv":
+            lines.append(f"Xd{line:<6} vddd vdda 0 {output}_d {line} coldrv_event "
+                         f"delay={figures['bridge_delay_s']:.4g} rout={figures['rout_ohm']:.4g}")
+            lines.append(f"Cl{line:<6} {line} 0 {load:.3g}")
+        else:
+            lines.append(f"Xd{line:<6} vddd 0 {output}_d {line} rowbuf_event "
+                         f"delay={figures['delay_s']:.4g}")
+    return "\n".join(lines)
+
+
+DRIVER_PERIOD = 2e-6
+DRIVER_START = 0.2e-6
+
+DRIVER_DECK = """* conv: column and row drivers at their lines, transistor level
+.include {header}
+.include {netlist}
+.options method=gear reltol=1e-4
+
+* sequencer output, its 2 ns edges
+Vin      in      0 pulse(0 {vddd} {start} 2n 2n {half} {period})
+
+{drivers}
+
+.control
+set num_threads=1
+tran 0.5n {stop} 0 5n
+{measures}
+.endc
+.end
+"""
+
+
+def driver_deck(corner):
+    """Every driver into its line's load, each on supplies of its own, for two
+    clock periods; the second is measured."""
+    vdd, vddd = corner["vdd"], corner["vddd"]
+    first, second = DRIVER_START + DRIVER_PERIOD, DRIVER_START + 2 * DRIVER_PERIOD
+    parts, measures = [], []
+    for line, _, cell, load in LINES:
+        parts.append(f"Vd_{line} vd_{line} 0 {vddd}")
+        if cell == "coldrv":
+            parts.append(f"Va_{line} va_{line} 0 {vdd}")
+            parts.append(f"X_{line} vd_{line} va_{line} 0 in y_{line} coldrv")
+        else:
+            parts.append(f"X_{line} vd_{line} 0 in y_{line} rowbuf")
+        parts.append(f"C_{line} y_{line} 0 {load:.3g}")
+        level = vdd if cell == "coldrv" else vddd
+        measures += [
+            f"meas tran {line}_rise_s trig v(in) val={vddd / 2} rise=2 targ v(y_{line}) val={level / 2} rise=2",
+            f"meas tran {line}_fall_s trig v(in) val={vddd / 2} fall=2 targ v(y_{line}) val={level / 2} fall=2",
+            f"meas tran {line}_edge_r_s trig v(y_{line}) val={0.1 * level:.6g} rise=2 "
+            f"targ v(y_{line}) val={0.9 * level:.6g} rise=2",
+            f"meas tran {line}_edge_f_s trig v(y_{line}) val={0.9 * level:.6g} fall=2 "
+            f"targ v(y_{line}) val={0.1 * level:.6g} fall=2",
+            f"meas tran {line}_q_vddd integ i(Vd_{line}) from={first:.6g} to={second:.6g}",
+        ]
+        if cell == "coldrv":
+            measures.append(f"meas tran {line}_q_vdda integ i(Va_{line}) from={first:.6g} to={second:.6g}")
+        measures.append(f"meas tran {line}_high find v(y_{line}) at={first + DRIVER_PERIOD / 4:.6g}")
+    return DRIVER_DECK.format(header=corner["header"], netlist=corner["netlist"], vddd=vddd,
+                              start=DRIVER_START, half=DRIVER_PERIOD / 2 - 2e-9,
+                              period=DRIVER_PERIOD, stop=DRIVER_START + 2.2 * DRIVER_PERIOD,
+                              drivers="\n".join(parts), measures="\n".join(measures))
+
+
+def driver_figures(measured, corner):
+    """Per line: the bridge's delay, its drive resistance and the driver's energy
+    a cycle (J). The bridge is a 1 ns step behind a resistance that gives the
+    line the driver's own 10-90 % edge (2.2 R C), delayed so that the line's
+    50 % point falls where the driver's did (0.69 R C after the step)."""
+    figures = {}
+    for line, _, cell, load in LINES:
+        names = [f"{line}_{part}" for part in ("rise_s", "fall_s", "edge_r_s", "edge_f_s", "q_vddd", "high")]
+        if cell == "coldrv":
+            names.append(f"{line}_q_vdda")
+        values = spicelog.require(measured, names)
+        level = corner["vdd"] if cell == "coldrv" else corner["vddd"]
+        if values[f"{line}_high"] < 0.9 * level:
+            raise spicelog.LogError(f"{line} driver reaches only {values[f'{line}_high']:.3f} V")
+        delay = max(values[f"{line}_rise_s"], values[f"{line}_fall_s"])
+        edge = max(values[f"{line}_edge_r_s"], values[f"{line}_edge_f_s"])
+        if not (0 < delay < 1e-6 and 0 < edge < 1e-6):
+            raise spicelog.LogError(f"{line} driver: delay {delay:.3g} s, edge {edge:.3g} s")
+        rout = edge / (2.197 * load)
+        energy = -values[f"{line}_q_vddd"] * corner["vddd"]
+        if cell == "coldrv":
+            energy += -values[f"{line}_q_vdda"] * corner["vdd"]
+        if energy <= 0:
+            raise spicelog.LogError(f"{line} driver drew no energy")
+        figures[line] = {"delay_s": delay, "edge_s": edge, "rout_ohm": rout,
+                         "bridge_delay_s": max(delay - 0.693 * rout * load - 0.5e-9, 0.1e-9),
+                         "energy_j": energy}
+    return figures
+
+
+def characterise_drivers(corner, workdir):
+    deck_path = workdir / "drivers.sp"
+    deck_path.write_text(driver_deck(corner))
+    return driver_figures(spicelog.read_figures(simulate.ngspice(deck_path, 600)), corner)
+
+
+# ----------------------------------------------------------------------------
+# The start
+# ----------------------------------------------------------------------------
+# From zero, gmin and source stepping diverge on the kit's models (the diverged
+# Newton attempts of "The timestep stall", design notes). On a scratch copy of the
+# models with impact ionisation off the same circuit's operating point converges;
+# its node voltages go to the kit's models as .nodeset, a start for Newton only,
+# so the frame begins at the operating point that the kit's own models solve.
+START_DECK = """* conv: the frame's operating point on the scratch models
+{circuit}
+.control
+set num_threads=1
+op
+print all > start_nodes.txt
+.endc
+.end
+"""
+
+
+def start_nodes(text):
+    """.nodeset lines from ngspice's `print all` of an operating point: the node
+    voltages, without branch currents and the models' internal nodes."""
+    values = []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        name, separator, value = line.partition("=")
+        name = name.strip()
+        if not separator or not name:
+            raise ValueError(f"garbled operating-point line: {line!r}")
+        if "#" in name:
+            continue
+        number = float(value)
+        if not math.isfinite(number) or abs(number) > 10:
+            raise ValueError(f"operating point {name} = {number} is implausible")
+        values.append(f"v({name})={number:.9g}")
+    if not values:
+        raise ValueError("the operating point has no node voltages")
+    return ".nodeset " + "\n+ ".join(values) + "\n"
+
+
+def solve_start(corner, high_range, workdir, skim_code, packet_code, drivers):
+    (workdir / "start").mkdir(exist_ok=True)
+    header = corner.get("scratch_header")
+    if header is None:
+        header = workdir / "start" / "header.spice"
+        scratch = conv_standin.scratch_models(KIT, workdir / "start")
+        header.write_text(conv_standin.scratch_header(pathlib.Path(corner["header"]).read_text(),
+                                                      KIT / "models", scratch))
+    text = circuit(dict(corner, header=str(header)), high_range, skim_code, packet_code, drivers)
+    deck_path = workdir / "start" / "start.sp"
+    deck_path.write_text(START_DECK.format(circuit=text))
+    log = simulate.ngspice(deck_path, 600)
+    if TRANSIENT_OP.search(log):
+        raise simulate.SimulationError(f"the scratch operating point fell back to a transient; see {deck_path}")
+    return start_nodes((workdir / "start" / "start_nodes.txt").read_text())
+
+
+# A failed operating point silently becomes a short transient, whose state is not
+# the circuit's: that start fails the run
+TRANSIENT_OP = re.compile(r"transient op\b", re.I)
+
+
+# ----------------------------------------------------------------------------
+# The frame
+# ----------------------------------------------------------------------------
+def circuit(corner, high_range, skim_code, packet_code, drivers):
+    """The bench around the pixel: its analog path at transistor level, the logic
+    that answers the comparator as event-driven models, the drivers as bridges."""
     vdd = corner["vdd"]
     vddd = corner["vddd"]
     trim_bits = "\n".join(
-        f"Vskt{index} skt{index}_s 0 {pwl(ramp(vddd if trim_code >> index & 1 else 0))}\n"
+        f"Vskt{index} skt{index}_s 0 {vddd if skim_code >> index & 1 else 0}\n"
         f"Rskt{index} skt{index}_s skt{index} 1k"
         for index in range(5))
     packet_bits = "\n".join(
-        f"Vpkt{index} pkt{index}_s 0 {pwl(ramp(vddd if PACKET_TRIM >> index & 1 else 0))}\n"
+        f"Vpkt{index} pkt{index}_s 0 {vddd if packet_code >> index & 1 else 0}\n"
         f"Rpkt{index} pkt{index}_s pkt{index} 1k"
         for index in range(4))
+    event_cells = "\n".join(f".include {ROOT}/cells/event/{name}.spice"
+                            for name in ("rowbuf", "coldrv", "pkgate", "declatch", "counter"))
     return f""".include {corner['header']}
 .include {corner['netlist']}
 .include {ROOT}/cells/pixel.spice
+{event_cells}
 .include {ROOT}/benches/ibias.inc
 
 * Gear, because the trapezoidal rule rings on the stiff quiet nodes: VDS of
 * the on devices of idle gates changes sign at every step under trap.
 .options method=gear
 
-* Supplies, each its own source for the power count, ramped up from zero
-Vvdda    vdda    0 {pwl(ramp(vdd))}
-Vvddd    vddd    0 {pwl(ramp(vddd))}
-Vvddsk   vddsk   0 {pwl(ramp(vdd))}
-Vbias    vdda_b  0 {pwl(ramp(vdd))}
-Vdrva    vdda_c  0 {pwl(ramp(vdd))}
-Vdrvd    vddd_c  0 {pwl(ramp(vddd))}
+* Supplies, each its own source for the power count
+Vvdda    vdda    0 {vdd}
+Vvddd    vddd    0 {vddd}
+Vvddsk   vddsk   0 {vdd}
+Vbias    vdda_b  0 {vdd}
 
-{controls}
-* Column drivers, 3.3 V lines
-Xdrst    vddd_c vdda_c 0 rst_a rsth coldrv
-Xdint    vddd_c vdda_c 0 int_a inth coldrv
-Xdcmp    vddd_c vdda_c 0 cmp_a cmph coldrv
-
-* Column drivers, 1.2 V lines
-Xbcmp    vddd_c 0 cmp_a   cmp   rowbuf
-Xbxfr    vddd_c 0 xfr_a   xfr   rowbuf
-Xbcnt    vddd_c 0 cnt_a   cnt   rowbuf
-Xbstg    vddd_c 0 stg_a   stg   rowbuf
-Xbclr    vddd_c 0 clr_a   clr   rowbuf
-Xbshift  vddd_c 0 shift_a shift rowbuf
-Xbsck    vddd_c 0 sck_a   sck   rowbuf
-
-* Column lines: 1 pF of wire and the other 255 cells' gates, estimated
-Clrsth   rsth    0 3p
-Clinth   inth    0 3p
-Clcmph   cmph    0 3p
-Clcmp    cmp     0 5p
-Clxfr    xfr     0 5p
-Clcnt    cnt     0 6p
-Clstg    stg     0 5p
-Clclr    clr     0 8p
-Clshift  shift   0 12p
-Clsck    sck     0 7p
+{sequencer_text(corner['dir'])}
+* Column drivers (3.3 V) and row drivers (1.2 V)
+{drivers_text(drivers)}
 
 * References through 1 kOhm and 2 pF of line
-Vrst     vrst_s  0 {pwl(ramp(V_RST))}
+Vrst     vrst_s  0 {V_RST}
 Rrst     vrst_s  vrst 1k
 Crst     vrst    0 2p
-Vsat     vsat_s  0 {pwl(ramp(V_SAT))}
+Vsat     vsat_s  0 {V_SAT}
 Rsat     vsat_s  vsat 1k
 Csat     vsat    0 2p
 Vth      vth_s   0 {pwl(threshold_points())}
 Rth      vth_s   vth 1k
 Cth      vth     0 2p
-Vdetcom  detcom_s 0 {pwl(ramp(V_DETCOM))}
+Vdetcom  detcom_s 0 {V_DETCOM}
 Rdetcom  detcom_s detcom 1k
 Cdetcom  detcom  0 2p
 
@@ -202,148 +400,170 @@ Isig     det     detcom {SIGNAL[high_range]}
 Xbias    vdda_b vddsk 0 ibias vbp vcp vcn vbn vskp vskc bias
 
 * Static pins
-Vhir     hir_s   0 {pwl(ramp(vddd if high_range else 0))}
+Vhir     hir_s   0 {vddd if high_range else 0}
 Rhir     hir_s   hir 1k
 {trim_bits}
 {packet_bits}
 
-* Pixel
-Xpix vdda vddsk vddd 0 det vrst vsat vth vbp vcp vcn vbn vskp vskc rsth inth cmph cmp
-+ xfr cnt stg clr shift sck hir skt4 skt3 skt2 skt1 skt0 pkt3 pkt2 pkt1 pkt0 dout pixel
+* Pixel: the analog path at transistor level
+Xcore    vdda vddsk vddd 0 det vrst vsat vth vbp vcp vcn vbn vskp vskc rsth inth cmph
++        hir skt4 skt3 skt2 skt1 skt0 pkt3 pkt2 pkt1 pkt0 dec pk pixel_core
+
+* Pixel: the logic that answers the comparator, event-driven, with bridges at
+* the decision DEC, the packet request PK and the serial output DOUT
+adec     [dec]    [dec_d]  decision_in
+.model decision_in adc_bridge in_low={vddd / 2} in_high={vddd / 2} rise_delay=1n fall_delay=1n
+Xpkg     vddd 0 dec_d xfr stg pk_d pkgate_event
+apk      [pk_d]   [pk]     request_out
+.model request_out dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n
+Xlat     vddd 0 dec_d cmp clr ql declatch_event
+Xcnt     vddd 0 cnt ql clr stg shift sck dout_d counter_event
+adout    [dout_d] [dout]   serial_out
+.model serial_out dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n
 Cdout    dout    0 5f
 """
 
 
-# The sequencer's outputs in the order seq_events.sv writes them, and the analog
-# node each drives in the bench
-OUTPUTS = ("rst", "int", "cmp", "xfr", "cnt", "stg", "clr", "shift", "sck")
-BRIDGE_EDGE = 2e-9
-
-
-def replayed_controls(events_text, vddd):
-    """PWL sources for the sequencer's outputs, from its own RTL run in Icarus
-    (benches/seq_events.sv), delayed by SETTLE and with the bridges' 2 ns edges.
-    Before its first event each output holds its reset level."""
-    rows = [line.split() for line in events_text.splitlines() if line.strip()]
-    if not rows:
-        raise ValueError("no sequencer events")
-    levels = {"1s": vddd, "0s": 0.0}
-    lines = ["* Sequencer outputs replayed from its RTL run, 2 ns edges"]
-    for index, name in enumerate(OUTPUTS):
-        try:
-            first = levels[rows[0][1 + index]]
-            points = [(0.0, first)]
-            value = first
-            for row in rows[1:]:
-                time = float(row[0]) + SETTLE
-                new = levels[row[1 + index]]
-                if new != value:
-                    points += [(time, value), (time + BRIDGE_EDGE, new)]
-                    value = new
-        except (KeyError, IndexError, ValueError) as bad:
-            raise ValueError(f"garbled sequencer event for {name}: {bad}") from None
-        lines.append(f"V{name}_seq {name}_a 0 {pwl(points)}")
-    return "\n".join(lines) + "\n"
-
-
-def run_sequencer_events(workdir):
-    """The sequencer's output events over one frame, from benches/seq_events.sv."""
-    binary = workdir / "seq_events.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "benches" / "seq_events.sv"),
-                    str(ROOT / "rtl" / "nyalux_seq.sv")], check=True)
-    subprocess.run(["vvp", "-n", str(binary)], cwd=workdir, check=True, capture_output=True)
-    return (workdir / "sequencer_events.txt").read_text()
-
-
-def deck(corner, high_range, trim_code, sequencer, controls=None):
-    if controls is None:
-        controls = SEQUENCER.format(clock_file=CLOCK_FILE, sequencer=sequencer,
-                                    vddd=corner["vddd"])
+def deck(corner, high_range, skim_code, packet_code, drivers, nodeset=""):
     phases = "\n".join(
         f"let n_{name} = mean(time ge {posedge(first):.9g} and time lt {posedge(last):.9g})"
         f" * length(time)\necho \"timepoints_{name} = $&n_{name}\""
         for name, first, last in PHASES)
     return f"""* conv: whole transistor conversion
-{circuit(corner, high_range, trim_code, controls)}
+{circuit(corner, high_range, skim_code, packet_code, drivers)}
+* Start of the operating point (solve_start)
+{nodeset}
 .control
 set num_threads=1
-save v(dout) v(xpix.vout) v(vskp) vvdda#branch vvddd#branch vbias#branch vdrva#branch vdrvd#branch
-tran {TSTEP} {FRAME_END:.9g} uic
-{sample_lines()}
-meas tran i_cell_vdda avg vvdda#branch from={posedge(0):.9g} to={FRAME_END:.9g}
-meas tran i_cell_vddd avg vvddd#branch from={posedge(0):.9g} to={FRAME_END:.9g}
-meas tran i_bias_vdda avg vbias#branch from={posedge(0):.9g} to={FRAME_END:.9g}
-meas tran i_driver_vdda avg vdrva#branch from={posedge(0):.9g} to={FRAME_END:.9g}
-meas tran i_driver_vddd avg vdrvd#branch from={posedge(0):.9g} to={FRAME_END:.9g}
-meas tran vskp_start find v(vskp) at={posedge(0):.9g}
-meas tran vskp_end find v(vskp) at={FRAME_END:.9g}
-meas tran vout_residue find v(xpix.vout) at={posedge(261):.9g}
+save v(dout) v(xcore.vout) v(vskp) v(pk) v(dec) vvdda#branch vvddd#branch vbias#branch
+tran {TSTEP} {FRAME_END:.9g}
+rusage trantime traniter tranpoints tranaccepted tranrejected
+let frame_reached = time[length(time) - 1]
+echo "frame_reached = $&frame_reached"
 let n_frame = length(time)
 echo "timepoints = $&n_frame"
 {phases}
+wrdata supplies.txt vvdda#branch vvddd#branch vbias#branch
+wrdata pk.txt v(pk)
+wrdata dec.txt v(dec)
+{sample_lines()}
+meas tran vskp_start find v(vskp) at={posedge(0):.9g}
+meas tran vskp_end find v(vskp) at={FRAME_END:.9g}
+meas tran vout_residue find v(xcore.vout) at={posedge(261):.9g}
 .endc
 .end
 """
 
 
-def run_ngspice(deck_path):
-    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    deck_path.with_suffix(".log").write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited {result.returncode}; see {deck_path.with_suffix('.log')}")
-    fatal = spicelog.fatal_lines(log)
-    if fatal:
-        raise RuntimeError(f"ngspice: {fatal[0]}; see {deck_path.with_suffix('.log')}")
-    return log
+def standin_corner(corner, scratch):
+    """The corner with its header's model libraries taken from the stand-in's
+    scratch copy (scripts/conv_standin.py); its figures then sign nothing."""
+    header = corner["dir"] / "standin_header.spice"
+    header.write_text(conv_standin.scratch_header(pathlib.Path(corner["header"]).read_text(),
+                                                  KIT / "models", scratch))
+    return dict(corner, header=str(header), scratch_header=header)
 
 
-def build_sequencer(workdir):
-    target = workdir / "nyalux_seq.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(target), str(ROOT / "rtl" / "nyalux_seq.sv")],
-                   check=True)
-    return target
-
-
-def corner_from_environment():
+def run_frame(corner, high_range, workdir, skim_code, packet_code, drivers):
+    """The frame's log, its CPU time, and the error that stopped it (or None)."""
+    nodeset = solve_start(corner, high_range, workdir, skim_code, packet_code, drivers)
+    deck_path = workdir / "conv.sp"
+    deck_path.write_text(deck(corner, high_range, skim_code, packet_code, drivers, nodeset))
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
-        return {
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vddd": float(os.environ["SIGNOFF_VDDD"]),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
-        }
-    except KeyError as missing:
-        raise SystemExit(f"conv: {missing} is not set; run it as a signoff command bench")
+        log, failure = simulate.ngspice(deck_path), None
+    except simulate.SimulationError as error:
+        log, failure = error.output, error
+    if TRANSIENT_OP.search(log):
+        raise simulate.SimulationError(f"the frame's operating point fell back to a transient; see {deck_path}")
+    return log, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before, failure
 
 
-def convert(corner, high_range, workdir, replay=False):
-    """Skim trim, then one whole conversion; the figures in print order. With
-    `replay`, the sequencer's outputs come from its RTL run as PWL sources
-    in place of d_cosim."""
+def line_cycles(events_text):
+    """Rising edges of each sequencer output over the frame (posedge 0 to the end)."""
+    rows = [line.split() for line in events_text.splitlines() if line.strip()]
+    cycles = dict.fromkeys(OUTPUTS, 0)
+    for before, after in zip(rows, rows[1:]):
+        if not posedge(0) <= float(after[0]) < FRAME_END:
+            continue
+        for index, name in enumerate(OUTPUTS):
+            if before[1 + index] == "0s" and after[1 + index] == "1s":
+                cycles[name] += 1
+    return cycles
+
+
+def power(corner, workdir, drivers, logic, events_text):
+    """Power parts (uW) of the frame, and whether clocks the frame did not reach
+    were estimated (frame_power.frame_supply_power)."""
+    times, (vdda, vddd, bias) = frame_power.read_columns(workdir / "supplies.txt", 3)
+    times_pk, request = conversion.read_wrdata(workdir / "pk.txt")
+    rises = rises_at(times_pk, request, corner["vddd"] / 2)
+    packet_clocks = {int((time - posedge(0)) // T) for time in rises}
+    supplies = {}
+    estimated = False
+    for name, current, volts in (("vdda", vdda, corner["vdd"]), ("vddd", vddd, corner["vddd"]),
+                                 ("bias", bias, corner["vdd"])):
+        per_clock = frame_power.clock_energies(times, current, volts, posedge(0), T)
+        supplies[name], partial = frame_power.frame_supply_power(per_clock, packet_clocks, T)
+        estimated |= partial
+    times_dec, decision = conversion.read_wrdata(workdir / "dec.txt")
+    ones = len(rises_at(times_dec, decision, corner["vddd"] / 2))
+    if estimated:
+        # decisions of 1 scaled to the whole frame from the part that ran
+        ones = round(ones * frame_power.CLOCKS * T / max(times_dec[-1] - posedge(0), T))
+    logic_w = frame_power.logic_power(logic, min(ones, len(frame_power.COMPARE_CLOCKS)), T)
+    cycles = line_cycles(events_text)
+    driver_w = sum(drivers[line]["energy_j"] * cycles[output] for line, output, _, _ in LINES)
+    driver_w /= frame_power.CLOCKS * T
+    parts = conversion.power_parts(supplies["vdda"], supplies["vddd"], logic_w, supplies["bias"], driver_w)
+    return parts, estimated
+
+
+def rises_at(times, values, threshold):
+    """Times of the upward crossings of `threshold`."""
+    return [t1 for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:]))
+            if v0 < threshold <= v1]
+
+
+class FrameStopped(Exception):
+    """A frame that did not reach its end: what it reached, and its power parts
+    with the clocks it did not reach estimated."""
+
+    def __init__(self, failure, figures, parts):
+        super().__init__(str(failure))
+        self.figures = figures
+        self.parts = parts
+
+
+def convert(corner, high_range, workdir):
+    """Skim trim, then one whole conversion; the figures in print order. A frame
+    that stops still prints what it reached and its power parts, estimated over
+    the clocks it did not reach (a stand-in that signs nothing), then fails."""
     figures = {}
-    trim_code, residual_na, untrimmed_na = skim_trim.trim(corner, workdir)
-    figures["skim_code"] = trim_code
+    skim_code, residual_na, untrimmed_na = skim_trim.trim(corner, workdir)
+    figures["skim_code"] = skim_code
     figures["skim_residual_na"] = residual_na
     figures["skim_untrimmed_na"] = untrimmed_na
+    packet_code = PACKET_TRIM
+    figures["packet_code"] = packet_code
 
-    if replay:
-        controls = replayed_controls(run_sequencer_events(workdir), corner["vddd"])
-        text = deck(corner, high_range, trim_code, None, controls)
-    else:
-        sequencer = build_sequencer(workdir)
-        (workdir / CLOCK_FILE).write_text(clock_events())
-        text = deck(corner, high_range, trim_code, sequencer.name)
-    deck_path = workdir / "conv.sp"
-    deck_path.write_text(text)
-    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log = run_ngspice(deck_path)
-    figures["frame_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
+    drivers = characterise_drivers(corner, workdir)
+    logic = frame_power.characterise_logic(corner, workdir, T)
+    events_text = replayed_events(run_sequencer_events(workdir))
+    (workdir / SEQUENCER_EVENTS).write_text(events_text)
+    log, cpu, failure = run_frame(corner, high_range, workdir, skim_code, packet_code, drivers)
+    figures["frame_cpu_s"] = cpu
     measured = spicelog.read_figures(log)
+    reached = spicelog.require(measured, ["frame_reached"])["frame_reached"]
+    figures["frame_reached_us"] = reached * 1e6
+    figures["frame_reached_clock"] = (reached - posedge(0)) / T
     figures.update(spicelog.require(
         measured, ["timepoints"] + [f"timepoints_{name}" for name, _, _ in PHASES]))
+    parts, estimated = power(corner, workdir, drivers, logic, events_text)
+    if failure is not None:
+        raise FrameStopped(failure, figures, parts)
+    if estimated:
+        raise spicelog.LogError("the frame ran to its end, yet clocks were estimated")
 
     names = [f"dout_{k}" for k in conversion.PACKET_CLOCKS + conversion.RAMP_CLOCKS]
     levels = spicelog.require(measured, names)
@@ -352,19 +572,15 @@ def convert(corner, high_range, workdir, replay=False):
         [levels[f"dout_{k}"] for k in conversion.RAMP_CLOCKS], corner["vddd"])
     expected = conversion.formula_code(SIGNAL[high_range], high_range == 1)
 
-    currents = spicelog.require(measured, ["i_cell_vdda", "i_cell_vddd", "i_bias_vdda",
-                                           "i_driver_vdda", "i_driver_vddd"])
-    power = conversion.power_parts(
-        -currents["i_cell_vdda"] * corner["vdd"], -currents["i_cell_vddd"] * corner["vddd"],
-        -currents["i_bias_vdda"] * corner["vdd"], -currents["i_driver_vdda"] * corner["vdd"],
-        -currents["i_driver_vddd"] * corner["vddd"])
-
+    times, request = conversion.read_wrdata(workdir / "pk.txt")
     figures["packets"] = packets
+    figures["packets_taken"] = len([time for time in rises_at(times, request, corner["vddd"] / 2)
+                                    if time < posedge(261)])
     figures["ramp"] = ramp
     figures["code"] = code
     figures["code_formula"] = expected
     figures["error_pct"] = conversion.error_pct(code, expected)
-    figures.update(power)
+    figures.update(parts)
     return figures
 
 
@@ -379,19 +595,24 @@ def report(figures, prefix=""):
             print(f"{prefix}{name} = {value:.4f}")
 
 
-def parse_range(value):
-    if value not in (0.0, 1.0):
-        raise SystemExit("conv: the range is not set to 0 or 1 (SIGNOFF_HIRANGE or --hirange)")
-    return int(value)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--hirange", type=float,
                         default=float(os.environ.get("SIGNOFF_HIRANGE", "nan")))
     args = parser.parse_args(argv)
-    corner = corner_from_environment()
-    report(convert(corner, parse_range(args.hirange), corner["dir"]))
+    corner = corners.from_environment("conv")
+    scratch = os.environ.get(conv_standin.MODELS_VARIABLE)
+    prefix = "standin_" if scratch else ""
+    if scratch:
+        corner = standin_corner(corner, scratch)
+    try:
+        report(convert(corner, corners.parse_range(args.hirange, "conv"), corner["dir"]), prefix)
+    except FrameStopped as stop:
+        # The power of a stopped frame is printed as a stand-in: it signs nothing.
+        report(stop.figures, prefix)
+        report(stop.parts, "standin_")
+        print(f"conv: the frame stopped: {stop}", file=sys.stderr)
+        return 1
     return 0
 
 

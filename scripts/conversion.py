@@ -67,16 +67,45 @@ def error_pct(measured, expected):
     return 100.0 * abs(measured - expected) / expected
 
 
-def power_parts(cell_vdda, cell_vddd, bias_vdda, driver_vdda, driver_vddd):
-    """Pixel power in uW from average supply powers in W (DR8's count)."""
+def power_parts(cell_vdda, cell_vddd, logic, bias, drivers):
+    """Pixel power in uW from average powers in W (DR8's count): the cell's own
+    supplies and logic whole, the shared bias block and line drivers at 1/256."""
     parts = {
         "power_cell_vdda_uw": cell_vdda * 1e6,
         "power_cell_vddd_uw": cell_vddd * 1e6,
-        "power_bias_share_uw": bias_vdda * 1e6 / SHARED_CELLS,
-        "power_driver_share_uw": (driver_vdda + driver_vddd) * 1e6 / SHARED_CELLS,
+        "power_logic_uw": logic * 1e6,
+        "power_bias_share_uw": bias * 1e6 / SHARED_CELLS,
+        "power_driver_share_uw": drivers * 1e6 / SHARED_CELLS,
     }
     for name, value in parts.items():
         if not math.isfinite(value) or value < 0:
             raise ValueError(f"{name} = {value}: a supply delivered negative or no power")
     parts["power_uw"] = sum(parts.values())
     return parts
+
+
+def count_rises(times, values, threshold):
+    """Number of upward crossings of `threshold`; inputs must be finite and sorted."""
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError("need two or more samples of equal length")
+    count = 0
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if not (math.isfinite(v0) and math.isfinite(v1)) or t1 < t0:
+            raise ValueError(f"garbled sample near t = {t1}")
+        if v0 < threshold <= v1:
+            count += 1
+    return count
+
+
+def read_wrdata(path):
+    """Time and value columns of an ngspice `wrdata` file of one vector."""
+    times, values = [], []
+    for line in path.read_text().split("\n"):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ValueError(f"{path}: garbled line {line!r}")
+        times.append(float(fields[0]))
+        values.append(float(fields[1]))
+    return times, values

@@ -17,8 +17,9 @@ residual >= 0 on a monotonic trim.
 import os
 import pathlib
 import re
-import subprocess
 import sys
+
+import simulate
 
 CODES = 32
 BITS = 5
@@ -31,6 +32,7 @@ V_DETCOM = V_RST - 0.4
 PACKET_TRIM = 8
 VDDSK_OFFSET = 0.010
 CAL_CURRENT = 2e-9
+TIMEOUT = 600
 
 # Slope window; 5 nA moves VOUT 0.25 V by its end, inside the output range
 T_RELEASE = 5e-6
@@ -276,6 +278,25 @@ def results(text, vddsk=True):
     return figures
 
 
+def code_step(text, vddsk=True):
+    """Skimming current of one trim code (A): the least-squares slope of the residual
+    over the codes that the search tried, with its sign turned, as a higher code
+    skims more."""
+    capacitance = results(text, vddsk)["capacitance"]
+    _, slopes = search(parse_slopes(text)[0])
+    if len(slopes) < 3:
+        raise TrimError(f"{len(slopes)} codes tried, 3 needed for the step")
+    codes = sorted(slopes)
+    mean_code = sum(codes) / len(codes)
+    mean_slope = sum(slopes[code] for code in codes) / len(codes)
+    spread = sum((code - mean_code) ** 2 for code in codes)
+    gain = sum((code - mean_code) * (slopes[code] - mean_slope) for code in codes) / spread
+    step = -capacitance * gain
+    if step <= 0:
+        raise TrimError(f"the residual does not fall as the code rises ({step:.3e} A a code)")
+    return step
+
+
 def report(figures):
     shift = max(abs(figures["residual_vddsk_hi"] - figures["residual"]),
                 abs(figures["residual_vddsk_lo"] - figures["residual"]))
@@ -293,12 +314,12 @@ def run_deck(workdir, header, netlist, vddsk=True):
     deck = workdir / "skim_trim.sp"
     log = workdir / "skim_trim.log"
     deck.write_text(deck_text(header, netlist, vddsk))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir,
-                          capture_output=True, text=True)
-    text = done.stdout + done.stderr
+    try:
+        text = simulate.run(["ngspice", "-b", str(deck)], workdir, TIMEOUT)
+    except simulate.SimulationError as failure:
+        log.write_text(failure.output + f"\n{failure}\n")
+        raise TrimError(f"{failure}, see {log}") from None
     log.write_text(text)
-    if done.returncode != 0:
-        raise TrimError(f"ngspice exited with {done.returncode}, see {log}")
     fatal = [line.strip() for line in text.splitlines() if FATAL.search(line)]
     if fatal:
         raise TrimError(f"ngspice: {fatal[0]}, see {log}")

@@ -43,64 +43,60 @@ def test_missing_parameter_file_fails(tmp_path):
         conv_standin.scratch_models(kit, tmp_path / "out")
 
 
-def test_slow_header_takes_the_locked_corner(tmp_path):
-    text = conv_standin.header_text(conv_standin.corner_table("slow"), tmp_path, 0)
-    assert f".lib {tmp_path}/cornerMOShv.lib mos_ss" in text
-    assert f".lib {tmp_path}/cornerRES.lib res_wcs" in text
-    assert ".temp -20" in text
-    assert ".param vdd=3.0" in text and ".param vddd=1.08" in text
-    assert ".param hirange=0.0" in text
+HEADER = """* typical
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.temp 27
+"""
 
 
-def test_unknown_corner_fails():
-    with pytest.raises(SystemExit):
-        conv_standin.corner_table("nokit_corner")
+def test_header_takes_every_library_from_the_copy(tmp_path):
+    text = conv_standin.scratch_header(HEADER, "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/",
+                                       tmp_path / "models")
+    assert f".lib {tmp_path}/models/cornerMOSlv.lib mos_tt" in text
+    assert f".lib {tmp_path}/models/cornerMOShv.lib mos_tt" in text
+    assert "/opt/pdk" not in text
+    assert ".temp 27" in text
 
 
-def test_kit_capacitors_become_subcircuit_calls():
-    text = conv_standin.netlist_text()
-    assert "\nXCI1 " in text or text.startswith("XCI1 ")
-    assert "\nCI1 " not in text
-    assert ".subckt counter" in text
-
-
-# Frame head: packet count
-def test_count_rises_counts_upward_crossings_only():
-    times = [0, 1, 2, 3, 4, 5, 6]
-    values = [0.0, 3.3, 3.3, 0.0, 0.0, 3.3, 0.0]
-    assert conv_standin.count_rises(times, values, 1.65) == 2
-    assert conv_standin.count_rises(times, [3.3 - v for v in values], 1.65) == 2
-    assert conv_standin.count_rises(times, [0.0] * 7, 1.65) == 0
-
-
-def test_count_rises_refuses_garbled_input():
+def test_header_of_another_kit_fails(tmp_path):
     with pytest.raises(ValueError):
-        conv_standin.count_rises([0, 1], [0.0, float("nan")], 1.65)
-    with pytest.raises(ValueError):
-        conv_standin.count_rises([0, 2, 1], [0.0, 3.3, 0.0], 1.65)
-    with pytest.raises(ValueError):
-        conv_standin.count_rises([0], [0.0], 1.65)
-    with pytest.raises(ValueError):
-        conv_standin.count_rises([0, 1, 2], [0.0, 3.3], 1.65)
+        conv_standin.scratch_header(HEADER.replace("ihp-sg13g2", "nokit"),
+                                    "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models", tmp_path)
 
 
-def test_packets_due_follow_charge_over_packet():
-    # 10 nA over 36.5 clocks of 12.107 us is 4.42 pC: 4.42 packets of 1 pC (high),
-    # four times as many of 0.25 pC (low)
-    high = conv_standin.expected_packets(1, 40, 10e-9)
-    low = conv_standin.expected_packets(0, 40, 10e-9)
-    assert high == pytest.approx(36.5 * 10e-9 / 82.6e3 / 1e-12, rel=1e-9)
-    assert low == pytest.approx(4 * high, rel=1e-9)
-    assert 4.3 < high < 4.5
+OUTPUT = """standin_code = 1937
+standin_code_formula = 1983.5
+standin_error_pct = 2.35
+standin_packets = 30
+standin_packets_taken = 30
+standin_timepoints = 40000
+standin_frame_cpu_s = 600.0
+"""
 
 
-def test_wrdata_reader(tmp_path):
-    path = tmp_path / "pkh.txt"
-    path.write_text(" 0.0  0.0\n 1e-6  3.3\n")
-    assert conv_standin.read_wrdata(path) == ([0.0, 1e-6], [0.0, 3.3])
-    path.write_text(" 0.0  0.0  1.0\n")
-    with pytest.raises(ValueError):
-        conv_standin.read_wrdata(path)
+def test_a_frame_near_the_formula_passes():
+    assert conv_standin.verdict(conv_standin.figures_of(OUTPUT)) is None
+
+
+def test_a_frame_far_from_the_formula_misses_either_way():
+    for code, error in (("2400", "21.0"), ("1500", "24.4")):
+        text = OUTPUT.replace("standin_code = 1937", f"standin_code = {code}")
+        text = text.replace("standin_error_pct = 2.35", f"standin_error_pct = {error}")
+        assert "off" in conv_standin.verdict(conv_standin.figures_of(text))
+
+
+def test_a_counter_that_misread_the_packets_misses():
+    for taken in ("29", "31"):
+        text = OUTPUT.replace("standin_packets_taken = 30", f"standin_packets_taken = {taken}")
+        assert "packets" in conv_standin.verdict(conv_standin.figures_of(text))
+
+
+def test_missing_or_garbled_figures_fail():
+    with pytest.raises(Exception):
+        conv_standin.figures_of(OUTPUT.replace("standin_packets_taken = 30\n", ""))
+    with pytest.raises(Exception):
+        conv_standin.figures_of(OUTPUT.replace("standin_error_pct = 2.35", "standin_error_pct = nan"))
 
 
 def test_listed_outcome_keeps_the_pending_list_honest(tmp_path):
@@ -108,8 +104,8 @@ def test_listed_outcome_keeps_the_pending_list_honest(tmp_path):
     pending.write_text("model    not built\n")
     assert conv_standin.listed_outcome(None, pending) == 0
     assert conv_standin.listed_outcome("stopped", pending) == 1
-    pending.write_text("model    not built\nstandin_head   stops at clock 22\n")
+    pending.write_text("model    not built\nstandin_frame   stops at clock 22\n")
     assert conv_standin.listed_outcome("stopped", pending) == 0
     assert conv_standin.listed_outcome(None, pending) == 1
-    pending.write_text("standin_headroom   another key\n")
+    pending.write_text("standin_frameless   another key\n")
     assert conv_standin.listed_outcome("stopped", pending) == 1

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_conv_stimulus.py  Clock events and threshold ramp of the conv bench
+# test_conv_stimulus.py  Threshold ramp of the conv bench
 # ============================================================================
 import pytest
 
@@ -7,29 +7,6 @@ import conv
 import conversion
 
 T = conversion.CLOCK_PERIOD
-
-
-def events():
-    rows = [line.split() for line in conv.clock_events().splitlines()]
-    return [(float(time), clock, reset) for time, clock, reset in rows]
-
-
-def test_posedges_fall_on_the_frame_grid():
-    rising = [time for (time, clock, _), (_, before, _) in zip(events()[1:], events())
-              if clock == "1s" and before == "0s"]
-    assert rising[0] == pytest.approx(conv.posedge(0))
-    assert rising[5] == pytest.approx(conv.posedge(5))
-    assert rising[5] - rising[4] == pytest.approx(T)
-
-
-def test_reset_is_released_inside_clock_zero_low_half():
-    release = [time for time, _, reset in events() if reset == "1s" and time > 1e-8][0]
-    assert conv.posedge(0) + T / 2 < release < conv.posedge(1)
-
-
-def test_event_times_increase():
-    times = [time for time, _, _ in events()]
-    assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
 def vth_at(time):

@@ -66,12 +66,52 @@ def test_error_is_symmetric_and_relative():
 
 # Power count
 def test_shared_parts_count_at_one_in_256():
-    parts = conversion.power_parts(1.0e-6, 0.1e-6, 256e-6, 25.6e-6, 0.0)
+    parts = conversion.power_parts(1.0e-6, 0.1e-6, 0.05e-6, 256e-6, 25.6e-6)
+    assert parts["power_cell_vdda_uw"] == pytest.approx(1.0)
+    assert parts["power_logic_uw"] == pytest.approx(0.05)
     assert parts["power_bias_share_uw"] == pytest.approx(1.0)
     assert parts["power_driver_share_uw"] == pytest.approx(0.1)
-    assert parts["power_uw"] == pytest.approx(2.2)
+    assert parts["power_uw"] == pytest.approx(2.25)
 
 
 def test_negative_supply_power_fails():
     with pytest.raises(ValueError):
         conversion.power_parts(-1e-6, 0, 0, 0, 0)
+    with pytest.raises(ValueError):
+        conversion.power_parts(1e-6, 0, float("nan"), 0, 0)
+
+
+# Packets taken: rises of the packet request
+def test_count_rises_counts_upward_crossings_only():
+    times = [0, 1, 2, 3, 4, 5, 6]
+    values = [0.0, 3.3, 3.3, 0.0, 0.0, 3.3, 0.0]
+    assert conversion.count_rises(times, values, 1.65) == 2
+    assert conversion.count_rises(times, [3.3 - v for v in values], 1.65) == 2
+    assert conversion.count_rises(times, [0.0] * 7, 1.65) == 0
+
+
+def test_count_rises_tells_rises_from_falls():
+    # three rises and two falls, then one rise and two falls
+    times = [0, 1, 2, 3, 4, 5, 6]
+    assert conversion.count_rises(times, [0.0, 3.3, 0.0, 3.3, 3.3, 0.0, 3.3], 1.65) == 3
+    assert conversion.count_rises(times, [3.3, 0.0, 0.0, 3.3, 3.3, 0.0, 0.0], 1.65) == 1
+
+
+def test_count_rises_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        conversion.count_rises([0, 1], [0.0, float("nan")], 1.65)
+    with pytest.raises(ValueError):
+        conversion.count_rises([0, 2, 1], [0.0, 3.3, 0.0], 1.65)
+    with pytest.raises(ValueError):
+        conversion.count_rises([0], [0.0], 1.65)
+    with pytest.raises(ValueError):
+        conversion.count_rises([0, 1, 2], [0.0, 3.3], 1.65)
+
+
+def test_wrdata_reader(tmp_path):
+    path = tmp_path / "pkh.txt"
+    path.write_text(" 0.0  0.0\n 1e-6  3.3\n")
+    assert conversion.read_wrdata(path) == ([0.0, 1e-6], [0.0, 3.3])
+    path.write_text(" 0.0  0.0  1.0\n")
+    with pytest.raises(ValueError):
+        conversion.read_wrdata(path)

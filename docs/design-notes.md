@@ -221,3 +221,34 @@ it (six runs, 11 to 20 CPU-minutes each).
 | A packet run costs 725 s at typical, high range (1213 s at slow, low range) | `tran 10n` with no maximum step forces about 1,214 points through every quiet clock, two thirds of the bench; each packet clock takes about 1,650 points, 200 of them rejected (rusage per clock of a scratch copy) | Not cut. A 200 ns maximum step took 24-28 % of the CPU, but moved the packet figures by up to 3 % of their limits (enough to flip the low range's last packet at typical from +0.302 to +0.298 %) and stopped on the timestep stall at node HIR at the packet's closing edge (typical, high range, 102.913 us; slow, low range, 97.110 us) |
 | A 50 ns maximum step (about half the CPU: 291-358 s a run against 808 s at typical, high range) stopped at typical in both ranges (109.25 us high, 97.13 us low) | The timestep stall (section 6) at the packet's edges | Not kept |
 | A shorter timeline (reset to clock 1.5, a two-clock precharge at twice the current, the packet at clock 4; about 30 % fewer points) stopped at node HIR | The timestep stall (section 6) at the packet's closing edge, typical, both ranges (115.15 us high, 54.6 us low): any change of the trajectory moves where it strikes | Not kept; the bench keeps its timeline. The cut is taken elsewhere: the conversion's skimming trim leaves out the two VDDSK runs it does not use, and the comparator's mismatch rows take 3 samples a corner in place of 4 |
+
+## 11. A frame that runs
+
+The whole-frame bench (conv) was rebuilt so that only the blocks that must be
+transistors are: the sequencer is replayed from its own RTL run as digital events
+(d_source), the column drivers are bridges with the delay and drive their transistor
+cells show into the same line in a short run at the same corner, the row lines are
+digital nodes with the row driver's delay, and the pixel's logic (decision latch, packet
+gate, counter) runs as ngspice's own event-driven models (cells/event/), which take back
+their events when the analog solver rejects a step. Every analog block stays at
+transistor level, the CTIA, array and comparator extracted. The event models pass the
+counter and latch benches' own vectors (counter_event, declatch_event). Each attempt
+below is a run of conv at typical with the kit's models; the stop is where ngspice
+printed "timestep too small".
+
+| attempt | stop (kit's models) | cost | kept |
+|---|---|---|---|
+| 1. Drivers as bridges into analog line nodes, the pixel's logic at transistor level, supplies ramped from zero, reset held 400 us | 42.3 us, in the bias settling with reset held, node ibias (high range) | 48 s | no: the logic at transistor level stops before the frame starts |
+| 2. As 1 with the logic as event-driven models | 1604.8 us, clock 99, 0.14 us after the posedge (high range) | 724 s to the stop, 276 timepoints a clock at 26 ms each | no: each 1.2 V row line was an analog RC node read only by event models, and its edges cost about 100 timepoints a clock |
+| 3. As 2 with the row lines digital | 714.8 us, clock 25, 8 ns before the negedge, cause unrecorded (high range) | 152 s to the stop, 130 timepoints an ordinary clock and 600 a packet clock | the line model is kept |
+| 4. As 3 with `set xtrtol=7`, the analog default, in place of the 1 that XSPICE devices force | 0.26 us, in the supply ramp | | no: on the scratch models over 40 clocks it took half the timepoints but the frame was wrong (packets at clocks 6, 10, 16 in place of 13, 21, 30; VOUT fell to 0.13 V), so trtol 1 is kept for accuracy |
+| 5. As 3, started from the bench's operating point in place of the supply ramp: gmin and source stepping diverge on the kit's models from zero, so the operating point of the same circuit on the scratch models is given to the kit's models as .nodeset (a start for Newton only); the kit's models then solve it with no stepping | high range 375.4 us (clock 30.5, node ibias); low range 139.2 us (clock 11, cause unrecorded) | 73 s and 16 s to the stop | yes: the bench as it stands |
+
+Each stop falls at another place whenever the trajectory changes, as section 6 says of the
+stall: a quiet stretch before a negedge, a compare, the bias node. With the scratch copy of
+the models (swimpact = 0), the same frame runs to its end (the stand-in, README).
+The frame costs about 3.5 CPU-seconds a clock on the scratch models (150 s for the
+first 40 clocks with the start), about 20 CPU-minutes a frame, against the 10-minute aim
+(FC2, pending): the comparator's evaluation and reset edges take about 50 timepoints
+each, a packet clock about 600, and a timepoint costs 15-25 ms with about 330 PSP
+devices (100 of them in the ten static-pin shifters).
