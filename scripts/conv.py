@@ -17,8 +17,9 @@ import conv_standin
 import conversion
 import corner as corners
 import frame_power
+import model
+import model_params
 import simulate
-import skim_trim
 import spicelog
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -30,7 +31,6 @@ V_MID = 1.6
 V_DETCOM = V_RST - 0.4
 RAMP_STEP = 2.0 / 128
 SIGNAL = {1: 10e-9, 0: 2.5e-9}
-PACKET_TRIM = 8
 
 T = conversion.CLOCK_PERIOD
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -540,11 +540,15 @@ def convert(corner, high_range, workdir):
     that stops still prints what it reached and its power parts, estimated over
     the clocks it did not reach (a stand-in that signs nothing), then fails."""
     figures = {}
-    skim_code, residual_na, untrimmed_na = skim_trim.trim(corner, workdir)
+
+    # Block runs for the model at this corner, with the skimming trim at zero
+    # signal, then the packet trim that aligns the joins (the datasheet's procedure)
+    (workdir / "parameters").mkdir(exist_ok=True)
+    params = model_params.measure(corner, workdir / "parameters", high_range)
+    skim_code = int(params["skim_code"])
+    packet_code = model.packet_trim_code(params, workdir / "model")
     figures["skim_code"] = skim_code
-    figures["skim_residual_na"] = residual_na
-    figures["skim_untrimmed_na"] = untrimmed_na
-    packet_code = PACKET_TRIM
+    figures["skim_residual_na"] = params["i_residual"] * 1e9
     figures["packet_code"] = packet_code
 
     drivers = characterise_drivers(corner, workdir)
@@ -580,6 +584,9 @@ def convert(corner, high_range, workdir):
     figures["code"] = code
     figures["code_formula"] = expected
     figures["error_pct"] = conversion.error_pct(code, expected)
+    figures["model_code"] = model.model_code(params, SIGNAL[high_range], skim_code, packet_code,
+                                             workdir / "model")
+    figures["match_lsb"] = abs(code - figures["model_code"])
     figures.update(parts)
     return figures
 

@@ -141,10 +141,18 @@ def main(argv=None):
     print(f"standin: {args.corner}, hirange {args.hirange}: scratch models with swimpact = 0; "
           "signs nothing", flush=True)
     environment = dict(os.environ, **{MODELS_VARIABLE: str(models)})
+    command = ["signoff", "sim", CONFIG, "conv", "--corner", args.corner,
+               "--at", f"hirange={args.hirange}", "-j", "1", "--out", str(run)]
     try:
-        output = simulate.run(["signoff", "sim", CONFIG, "conv", "--corner", args.corner,
-                               "--at", f"hirange={args.hirange}", "-j", "1", "--out", str(run)],
-                              ROOT, FRAME_TIMEOUT, environment)
+        try:
+            output = simulate.run(command, ROOT, FRAME_TIMEOUT, environment)
+        except simulate.SimulationError as failure:
+            # signoff sim exits 1 here even for a frame that ran: the conv rows read
+            # figures that the stand-in prints under other names. The frame's own
+            # output decides; a time-out still fails.
+            if "timed out" in str(failure):
+                raise
+            output = failure.output
         logs = sorted(run.glob("spec/conv/*/command.log"))
         if len(logs) != 1:
             raise ValueError(f"expected one conv run under {run}, found {len(logs)}")
