@@ -495,8 +495,8 @@ def line_cycles(events_text):
 def power(corner, workdir, drivers, logic, events_text):
     """Power parts (uW) of the frame, and whether clocks the frame did not reach
     were estimated (frame_power.frame_supply_power)."""
-    times, (vdda, vddd, bias) = frame_power.read_columns(workdir / "supplies.txt", 3)
-    times_pk, request = conversion.read_wrdata(workdir / "pk.txt")
+    times, (vdda, vddd, bias) = model_params.read_columns(workdir / "supplies.txt", 3)
+    times_pk, (request,) = model_params.read_columns(workdir / "pk.txt", 1)
     rises = rises_at(times_pk, request, corner["vddd"] / 2)
     packet_clocks = {int((time - posedge(0)) // T) for time in rises}
     supplies = {}
@@ -506,7 +506,7 @@ def power(corner, workdir, drivers, logic, events_text):
         per_clock = frame_power.clock_energies(times, current, volts, posedge(0), T)
         supplies[name], partial = frame_power.frame_supply_power(per_clock, packet_clocks, T)
         estimated |= partial
-    times_dec, decision = conversion.read_wrdata(workdir / "dec.txt")
+    times_dec, (decision,) = model_params.read_columns(workdir / "dec.txt", 1)
     ones = len(rises_at(times_dec, decision, corner["vddd"] / 2))
     if estimated:
         # decisions of 1 scaled to the whole frame from the part that ran
@@ -576,7 +576,7 @@ def convert(corner, high_range, workdir):
         [levels[f"dout_{k}"] for k in conversion.RAMP_CLOCKS], corner["vddd"])
     expected = conversion.formula_code(SIGNAL[high_range], high_range == 1)
 
-    times, request = conversion.read_wrdata(workdir / "pk.txt")
+    times, (request,) = model_params.read_columns(workdir / "pk.txt", 1)
     figures["packets"] = packets
     figures["packets_taken"] = len([time for time in rises_at(times, request, corner["vddd"] / 2)
                                     if time < posedge(261)])

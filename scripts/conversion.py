@@ -95,17 +95,3 @@ def count_rises(times, values, threshold):
         if v0 < threshold <= v1:
             count += 1
     return count
-
-
-def read_wrdata(path):
-    """Time and value columns of an ngspice `wrdata` file of one vector."""
-    times, values = [], []
-    for line in path.read_text().split("\n"):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise ValueError(f"{path}: garbled line {line!r}")
-        times.append(float(fields[0]))
-        values.append(float(fields[1]))
-    return times, values

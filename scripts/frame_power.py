@@ -171,23 +171,6 @@ def interpolate(times, values, index, time):
     return values[index] + (values[index + 1] - values[index]) * (time - t0) / (t1 - t0)
 
 
-def read_columns(path, count):
-    """Time and `count` vectors of an ngspice `wrdata` file (a time column before
-    each vector)."""
-    times, columns = [], [[] for _ in range(count)]
-    for line in path.read_text().split("\n"):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 * count:
-            raise ValueError(f"{path}: garbled line {line!r}")
-        numbers = [float(field) for field in fields]
-        times.append(numbers[0])
-        for column, value in zip(columns, numbers[1::2]):
-            column.append(value)
-    return times, columns
-
-
 def frame_supply_power(per_clock, packet_clocks, period):
     """Average power (W over the frame's 344 clocks) of a supply whose energy per
     clock is `per_clock` (J, clocks 0 onward). A frame that stopped early is

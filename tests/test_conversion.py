@@ -106,12 +106,3 @@ def test_count_rises_refuses_garbled_input():
         conversion.count_rises([0], [0.0], 1.65)
     with pytest.raises(ValueError):
         conversion.count_rises([0, 1, 2], [0.0, 3.3], 1.65)
-
-
-def test_wrdata_reader(tmp_path):
-    path = tmp_path / "pkh.txt"
-    path.write_text(" 0.0  0.0\n 1e-6  3.3\n")
-    assert conversion.read_wrdata(path) == ([0.0, 1e-6], [0.0, 3.3])
-    path.write_text(" 0.0  0.0  1.0\n")
-    with pytest.raises(ValueError):
-        conversion.read_wrdata(path)

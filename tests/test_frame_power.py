@@ -107,16 +107,6 @@ def test_logic_energies_refuse_a_sign_swap_or_a_missing_window():
                                     "q_quiet": -1e-14}, {"vddd": 1.2}, T)
 
 
-def test_wrdata_columns(tmp_path):
-    path = tmp_path / "supplies.txt"
-    path.write_text(" 0 -1e-6 0 -2e-6\n 1e-6 -1e-6 1e-6 -3e-6\n")
-    times, (first, second) = frame_power.read_columns(path, 2)
-    assert times == [0.0, 1e-6] and second == [-2e-6, -3e-6]
-    path.write_text(" 0 -1e-6 0\n")
-    with pytest.raises(ValueError):
-        frame_power.read_columns(path, 2)
-
-
 # The drivers' characterisation
 def driver_log(high=3.3, low_high=1.2):
     lines = []

@@ -8,15 +8,18 @@ one packet, is then converted by a 64-step single slope (lower 6 bits). The code
 D = 64 N + L with a seventh packet bit, so it stays exact to 8191. It runs at 240
 samples/s from an 82.6 kHz clock in two charge ranges (20.4 nA and 5.1 nA full scale).
 
-Every block is built as transistors and simulated on its own bench; the conversion
-bench joins them with the sequencer in d_cosim. The CTIA and the C_INT and C_DAC array
-and the comparator are drawn by one KLayout script each, pass the kit's DRC and LVS,
-and are simulated from their extracted netlists wherever the pixel's benches use them
-(section 5).
+Every block is built as transistors and simulated on its own bench. The conversion
+bench runs the whole pixel's analog path at transistor level with the sequencer replayed
+from its own RTL run and the pixel's logic as event-driven models. The CTIA and the
+C_INT and C_DAC array and the comparator are drawn by one KLayout script each, pass the
+kit's DRC and LVS, and are simulated from their extracted netlists wherever the pixel's
+benches use them (section 5). A real-number SystemVerilog model (`model/`), its
+parameters taken from block runs at each corner, carries the linearity, DNL and SNR rows.
 No whole transistor conversion finishes with the kit's models: ngspice stops on
 "timestep too small" (section 6), so the conversion rows stand in `signoff/pending`
 with a reason starting 'tool:'. A stand-in on a scratch copy of the models runs the
-same bench and signs nothing. What is unmet or not built stands in `signoff/pending`.
+same bench to its end and signs nothing. What is unmet or not built stands in
+`signoff/pending`.
 
 ## 1. Block diagram
 
@@ -50,14 +53,14 @@ are part of the machine image; pytest is installed by the Makefile when it is mi
 
 | command | what it does |
 |---|---|
-| `make conv` | the main job: a skim trim, then one whole transistor conversion of 10 nA in the high range at the typical corner, read from DOUT. With the kit's models it stops on the timestep stall (section 6) |
-| `make test` | builds the sequencer and the drawn blocks' GDS, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, runs the stand-in's head of the frame, and prints `signoff/pending` |
+| `make conv` | the main job: the model's block runs with the skimming and packet trims, then one whole transistor conversion of 10 nA in the high range at the typical corner, read from DOUT, with its power by part and the model's code at the same corner. With the kit's models the frame stops on the timestep stall (section 6) and the bench prints what it reached; about 5 CPU-minutes |
+| `make test` | builds the sequencer and the drawn blocks' GDS, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, runs the stand-in's whole frame (about 25 CPU-minutes) beside it, and prints `signoff/pending` |
 
-Longer runs outside CI, whose results are recorded here: `make standin-frame` (a whole
-frame on the scratch models, about 85 CPU-minutes), `make standin-all` (every corner and
-range), and `signoff sim benches/crossed.toml BENCH --corner NAME` (each block's
-shortest bench at the crossed corners of the specification's ranges; the locked corners
-stay as they are).
+Longer runs outside CI, whose results are recorded here: `make standin-all` (the
+stand-in at every corner and range), `make model-records` (the model's DNL at 256 hits a
+code, SNR over 10,000 frames and the transfer curve over every code), and
+`signoff sim benches/crossed.toml BENCH --corner NAME` (each block's shortest bench at
+the crossed corners of the specification's ranges; the locked corners stay as they are).
 
 The project needs `signoff`, the sign-off command installed on the machine. Only its
 last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that
@@ -65,9 +68,9 @@ failed is listed in `signoff/pending`, the one list of unmet rows and unbuilt pa
 
 ## 3. Results
 
-Each figure names the run that made it and whether it comes from the schematic or an
-extracted layout; nothing here comes from the model, which is not built. Single benches
-are rerun with `signoff sim signoff/nyalux.toml BENCH --corner CORNER`.
+Each figure names the run that made it and whether it comes from the model, the
+schematic, an extracted layout or the stand-in. Single benches are rerun with
+`signoff sim signoff/nyalux.toml BENCH --corner CORNER`.
 
 **Drawn blocks**, `signoff run signoff/NAME.toml` (extracted, capacitance only):
 
@@ -78,17 +81,37 @@ are rerun with `signoff sim signoff/nyalux.toml BENCH --corner CORNER`.
 | cmp | cmp_alone.failures | 0 | 0 | 0 | 0 |
 | cmp | offset shift, ramp's first step less VMID (mV), printed by cmp_alone | aim 3.9 | -3.75 | -3.25 | -4.25 |
 
-**Whole conversion.** With the kit's models no frame finishes (section 6). The
-stand-in (scratch models with swimpact = 0; signs nothing) ran one whole frame of the
-first cut, schematic, typical, high range, 10 nA, sequencer in d_cosim: code 1937
-(N = 30, L = 17) against 1983.5 from the transfer formula, error 2.35 %; power
-2.02 uW (cell VDDA 1.99, cell VDDD 0.003, bias share 0.002, driver share 0.017 uW),
-against the 1.5 uW row; 119,106 timepoints (stage 1: 93,394), 84.5 CPU-minutes
-(`make standin-frame` on the first cut). A frame is thus far from the 15-minute aim
-(FC2, pending). The head of the frame that CI runs (`make standin`: 40 clocks at
-typical, high range, on the blocks' schematic netlists) took 4 packets against
-4.42 due from the charge integrated, with the skim trimmed to 0.076 nA at code 16;
-14,487 timepoints (the CI run of commit 4a57efb).
+**Whole conversion.** With the kit's models no frame finishes (section 6): at typical
+the frame stopped 375.4 us in (clock 30.5 of 344) in the high range and 139.2 us in
+(clock 11) in the low range (`signoff sim signoff/nyalux.toml conv`, this cut). The
+stand-in (scratch models with swimpact = 0; signs nothing; CTIA, array and comparator
+extracted) ran the same frame at typical, high range, 10 nA to its end: code 1903
+(N = 29, L = 47) against 1983.5 from the transfer formula, error 4.06 %, the counter's
+N equal to the 29 packets the DAC took; power 1.61 uW (cell VDDA 1.589, cell VDDD
+0.0002, logic 0.005, bias share 0.002, driver share 0.017 uW) against the 1.5 uW row;
+59,350 timepoints, 16.8 and 19.7 CPU-minutes in two runs (`make standin`, this cut), against
+the 10-minute aim (FC2, pending). The model at the same corner, on block runs made
+inside the same bench, read 1903 too: standin_match_lsb = 0.
+
+**Model**, `signoff sim signoff/nyalux.toml model --corner CORNER` on this cut (block
+runs with the CTIA, array and comparator extracted, then the SystemVerilog model in
+Icarus; each run 1.6 to 2.5 CPU-minutes). Figures are high / low range:
+
+| row | limit | typical, 27 C | slow, -20 C | slow, 70 C | fast, 70 C |
+|---|---|---|---|---|---|
+| inl_lsb | <= 4 | 0.67 / 1.00 | 0.33 / 1.33 | 1.00 / 1.33 | 1.00 / 1.67 |
+| dnl_lsb (full histogram) | <= 0.6 at slow (stretch 0.4) | 0.19 / 0.38 | 0.25 / **0.44** | 0.12 / 0.31 | 0.19 / 0.19 |
+| snr_db at 19 nA, an estimate from .noise | >= 72 (stretch 77) | 76.0 | 76.9 | 76.2 | 75.9 |
+
+The DNL row binds at slow only; 0.44 LSB misses the 0.4 LSB stretch. A run at fast,
+-20 C, low range (not a sign-off combination) stopped on the timestep stall in its
+packet deck at 36.5 us.
+
+The noise parts at 19 nA, typical (LSB rms, estimates from .noise): quantization 0.289,
+bolometer 0.101, skimming 0.230, CTIA 0.392, DAC 0.032. The CTIA's part is the input
+pair's flicker noise below 100 Hz turned into current by the 10 MOhm detector; it and
+the skimming part exceed the architecture's budgets (0.02 and 0.08 LSB), so the SNR
+meets its row and misses its stretch.
 
 **Pixel rows**, from a CI run of this cut (`.ci/run` on a fresh clone of commit 4a57efb,
 `signoff run signoff/nyalux.toml`; CTIA, array and comparator extracted, the rest
@@ -103,7 +126,8 @@ schematic), except where a row names another run:
 | cmp_leakage | CDS switch leakage (pA) | <= 0.2 | 0.0017 | 0.0014 | 0.0032 | cmp |
 | latch_checks | decision latch failures | 0 | 0 | 0 | 0 | declatch, CI run of commit 4d87d6f, with +-60 mV compares (the +-20 mV compares of 4a57efb read 1 failure at each corner: inside the drawn comparator's offset) |
 | conv_typical, conv_corners, power | whole conversion | <= 10 %, <= 25 %, <= 1.5 uW | stops (section 6) | stops | stops | conv |
-| inl, dnl, snr, model_match | model | | not built | | | model |
+| inl, dnl, snr | model | <= 4 LSB, <= 0.6 LSB, >= 72 dB | section 3, "Model" | | | model |
+| model_match | model against the whole conversion | <= 3 LSB | the conversion stops; the stand-in reads 0 (standin_match_lsb) | | | conv |
 
 CTIA operating point (ctia_op, extracted CTIA): gm 3.43 / 4.05 / 3.00 uS, output
 branch 44.4 / 42.6 / 46.1 nA, gain 82.2 / 83.1 / 81.4 dB, quiescent power 1.21 / 1.09 /
@@ -142,9 +166,9 @@ SIGNOFF PASS, nyalux SIGNOFF OPEN).
 
 The sequencer (`rtl/nyalux_seq.sv`) runs a frame of 344 clocks. Events fall on both
 clock edges: the posedge of clock k is at k T and its negedge at (k + 0.5) T, with
-T = 1 / 82.6 kHz. The conversion bench holds the sequencer in reset for 400 us after
-power-up before clock 0, so that the shared bias has settled. Its outputs are listed
-below.
+T = 1 / 82.6 kHz. The conversion bench starts from its operating point with the
+sequencer in reset, so the shared bias has settled; the bias bench shows its settling
+after power-up. The sequencer's outputs are listed below.
 
 | signal | high during | use |
 |---|---|---|
@@ -205,15 +229,29 @@ each block's own row (ctia_alone, caps_alone, cmp_alone). The GDS is built from
 pictures of it, generated by `scripts/layout_png.py` (`make png`). Every deck takes
 IBIAS from `benches/ibias.inc` (1 uA with 100 MOhm to ground).
 
-The conversion bench `conv` (`scripts/conv.py`) trims the skimming source on the
-pixel's analog path (`scripts/skim_trim.py`: the CTIA, capacitor array, DAC and
-comparator in the loop, the code chosen by the sign of VOUT's slope at zero signal),
-then writes a deck with the sequencer in d_cosim (Icarus), the column and row drivers
-at transistor level and estimated column-line loads. It ramps the supplies, holds
-reset for 400 us, converts, decodes DOUT and prints code, error_pct, power_uw with
-each part (cell VDDA, cell VDDD, 1/256 of the bias block and of the drivers), its CPU
-time and its timepoints phase by phase. The measurement code in `scripts/` has unit
-tests in `tests/`.
+The conversion bench `conv` (`scripts/conv.py`) first makes the model's block runs at
+its corner (`scripts/model_params.py`, with the skimming trim of `scripts/skim_trim.py` on
+the pixel's analog path), takes the packet trim that best aligns the joins from the
+model, and measures each column and row driver into its line's load and the pixel's
+logic at transistor level in short runs. It then writes the frame: every analog block
+of the pixel at transistor level (skim, CTIA, array, DAC, comparator, level shifters,
+bias), the sequencer replayed from its RTL run as digital events, the column drivers as
+bridges with their measured delay and drive into the lines' loads, the row lines as
+digital nodes with the row drivers' delay, and the decision latch, packet gate and
+counter as ngspice's own event-driven models (`cells/event/`), which take back their
+events when the analog solver rejects a step; the `counter_event` and `declatch_event`
+benches hold those models to the counter and latch benches' own vectors. The frame
+starts from the kit's own operating point, found from a start that the same circuit's
+operating point on the scratch models gives as `.nodeset`. It prints code, error_pct,
+the packets the DAC took, power_uw with each part (cell VDDA, cell VDDD, the logic from
+its transistor run, 1/256 of the bias block and of the drivers), the model's code and
+match_lsb, its CPU time and its timepoints phase by phase. A frame that stops prints
+where, and its power completed by estimates with the prefix `standin_`.
+
+The model bench `model` (`scripts/model.py`) makes the same block runs, then runs the
+model (`model/nyalux_model.sv`, `model/model_bench.sv`) for inl_lsb, dnl_lsb from the full
+histogram and snr_db, printing each noise part. The measurement code in `scripts/` has
+unit tests in `tests/`.
 
 **The timestep stall.** No whole transistor conversion finishes with the kit's models;
 in the CI run of commit 4d87d6f five of the six conv runs stopped within the first
@@ -226,28 +264,28 @@ than one, and the iterate does not come back; ngspice 45 then starts every small
 retry of an OSDI device from that iterate, so one such attempt ends the run.
 `tests/test_stall_cases.py` keeps the smallest cases (the kit's scan flop, and the
 pixel's counter at power-up, `tests/cases/stall_counter_powerup.sp`) and shows each
-part. The conv rows (conv_typical, conv_corners, power) and the counter bench stand in
-`signoff/pending` with a reason starting 'tool:' that names the term. One failure once
+part. The conv rows (conv_typical, conv_corners, model_match) and the counter bench stand in
+`signoff/pending` with a reason starting 'tool:' that names the term; the power row is
+unmet by the design. One failure once
 listed there was a circuit fault instead (the skimming trim at slow, design notes,
 section 4).
 
 **The stand-in.** `scripts/conv_standin.py` copies the kit's models into `build/`,
-sets swimpact = 0 on every MOS card of the copy and runs the conv bench's own code on
-it. It signs nothing: its figures are printed with the prefix `standin_` and no row
-reads them. Impact ionisation at the pixel's biases multiplies a drain current by
-less than about 1e-4. CI runs its short form (`make standin`: the head of the frame,
-40 clocks at typical in the high range, its packets counted against the charge
-integrated); a miss there passes CI only while `signoff/pending` lists it
-(`standin_head`), and a pass while it is listed fails, so the list stays true. The
-scratch copy removes the avalanche that makes a diverged attempt fatal, not the
-diverged attempts themselves: the stand-in can stop too, and in the counter bench a
-diverged step moved a latch with no input change (design notes).
+sets swimpact = 0 on every MOS card of the copy and runs the conv bench itself through
+`signoff sim`, with the bench's header pointed at the copy. It signs nothing: its
+figures are printed with the prefix `standin_` and no row reads them. Impact ionisation
+at the pixel's biases multiplies a drain current by less than about 1e-4. CI runs the
+whole frame at typical in the high range (`make standin`); it passes when its code is
+within 10 % of the formula and the counter read as many packets as the DAC took, a miss
+passes CI only while `signoff/pending` lists it (`standin_frame`), and a pass while it
+is listed fails, so the list stays true. The scratch copy removes the avalanche that
+makes a diverged attempt fatal, not the diverged attempts themselves (design notes).
 
 The frame's event times are checked by `tests/test_sequencer_frame.py`, which runs the
 sequencer RTL in Icarus through `benches/seq_events.sv`.
 
 Planted faults: `tests/faults/ls_up_strong_loads.patch` gives ls_up's cross-coupled
-loads the output inverter's PMOS size, so the 1.2 V pull-downs can no longer overpower
+loads the size of the counter's DOUT driver PMOS, so the 1.2 V pull-downs can no longer overpower
 them, and the shifter swing row (dr2_shifter_swing) catches it;
 `tests/faults/caps_centroid_unit_swapped.patch` types one C_INT unit of the
 common-centroid map on the wrong plate net, and LVS of the drawn array catches it.

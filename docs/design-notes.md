@@ -221,6 +221,7 @@ it (six runs, 11 to 20 CPU-minutes each).
 | A packet run costs 725 s at typical, high range (1213 s at slow, low range) | `tran 10n` with no maximum step forces about 1,214 points through every quiet clock, two thirds of the bench; each packet clock takes about 1,650 points, 200 of them rejected (rusage per clock of a scratch copy) | Not cut. A 200 ns maximum step took 24-28 % of the CPU, but moved the packet figures by up to 3 % of their limits (enough to flip the low range's last packet at typical from +0.302 to +0.298 %) and stopped on the timestep stall at node HIR at the packet's closing edge (typical, high range, 102.913 us; slow, low range, 97.110 us) |
 | A 50 ns maximum step (about half the CPU: 291-358 s a run against 808 s at typical, high range) stopped at typical in both ranges (109.25 us high, 97.13 us low) | The timestep stall (section 6) at the packet's edges | Not kept |
 | A shorter timeline (reset to clock 1.5, a two-clock precharge at twice the current, the packet at clock 4; about 30 % fewer points) stopped at node HIR | The timestep stall (section 6) at the packet's closing edge, typical, both ranges (115.15 us high, 54.6 us low): any change of the trajectory moves where it strikes | Not kept; the bench keeps its timeline. The cut is taken elsewhere: the conversion's skimming trim leaves out the two VDDSK runs it does not use, and the comparator's mismatch rows take 3 samples a corner in place of 4 |
+| The packet bench still cost about 110 CPU-minutes over its six runs | As above | Each run starts from the operating point in reset (three clocks earlier), the four-packet run leaves out the slice without packets, and three phase-shifted sinusoids on 1 pF, connected to nothing in the circuit, hold the step near 15 ns from 0.5 us before each packet's opening edge to 2 us after its closing edge; elsewhere the step follows the circuit up to 200 ns. 23.2 CPU-minutes over the six runs, every row within 0.004 points of the old bench, and within 0.001 points of the same bench at reltol 1e-5 (typical, high range). Pacing only 1.5 us about each edge moved four packets by 0.017 points; a single-phase pacer rejected 591 steps a window against 66 for three phases. Five versions stalled at node HIR, each at another place (60.7 to 121.4 us), which any change of the trajectory moves; the kept one passed all six |
 
 ## 11. A frame that runs
 
@@ -252,3 +253,20 @@ first 40 clocks with the start), about 20 CPU-minutes a frame, against the 10-mi
 (FC2, pending): the comparator's evaluation and reset edges take about 50 timepoints
 each, a packet clock about 600, and a timepoint costs 15-25 ms with about 330 PSP
 devices (100 of them in the ten static-pin shifters).
+
+## 12. The model's block runs
+
+The model's parameters come from short runs at each corner (`scripts/model_params.py`):
+the skimming trim, one slice of the pixel taking packets at three signals and the last
+packet with INT low, the comparator's thresholds through its CDS capacitors with the CTIA
+driving VOUT, and .noise of the detector, skimming source, CTIA loop and DAC switches.
+
+| failure | cause | fix |
+|---|---|---|
+| At the default reltol the packets came out 0.25 % larger, and about half the packet runs stopped on the timestep stall | Too coarse a step across the packet's edges | reltol 1e-4: packets within 0.012 % of reltol 3e-5 at typical in both ranges |
+| Packet runs stopped at node VRST after a packet's closing edge (6.9 us at the default reltol; 30.2 us at 1e-4, typical, low range) | The stall of section 6 | PKh driven through the pixel's own ls_up, and breakpoints every 20 ns for 240 ns after each packet edge, which halved the Newton iterations a point (11 to 4.5); no stop in ten full runs since |
+| The comparator decided a compare 16 mV below its threshold as 1 at the default reltol | The decision in coarse steps, as in section 3 | reltol 1e-4 for the thresholds |
+| The operating point of the integrating state for .noise failed at fast | The integrating state has no DC solution of its own | Noiseless 1e15 H feeds hold VOUT - S and the floating CDS inputs at DC; the state at the end of a packet has none under any variant tried, so its sampling noise is taken equal to the one between packets |
+| S settles for tens of microseconds after the operating point, a packet or an INT edge | The loop's slow pole through the 10 MOhm detector | Each packet is read from lines fitted 30 us later, with a bend check |
+| The skimming noise is 0.23 LSB and the CTIA's 0.39 LSB at 19 nA, typical, against the architecture's 0.08 and 0.02 | The shared bias block gives 2.2 of the skim's 3.65 fC; the CTIA's part is the input pair's flicker noise below 100 Hz turned into current by the detector | Not changed: the SNR is 76.0 dB at typical against the 72 dB row, and misses its 77 dB stretch |
+| VOUT steps +3.6 mV (high range) and +15.6 mV (low range) when CDS sampling ends, at typical | The reset switch's charge, on the edge that ends sampling (the architecture's note on CDS) | An offset of the code that the skimming trim takes up; the thresholds follow the interface and the model starts VOUT at zero, so the model reads about 0.23 LSB (high) and 1.0 LSB (low) apart from the transistors on this account; the block run prints it as v_reset_step |

@@ -1,88 +1,94 @@
 # Nyalux review results
 
-## 1. Design-review findings
+## 1. How to read the tables
 
-Each finding of the design review of the plan is listed below with the test or run
-that shows it, its result so far and the run that gave the result. Figures come from
-schematic simulations; none is from an extracted layout or the model yet. Runs are
-`signoff sim signoff/nyalux.toml BENCH --corner CORNER` unless the row says
-`signoff run`. A finding whose run has not been made says so.
+Each finding of the design reviews is listed below with the test or run that shows it,
+its result so far, where the figure comes from and the run that gave it. The sources
+are: schematic (a block's hand-written netlist), extracted (the drawn CTIA, array and
+comparator, capacitance only, with the rest schematic), stand-in (the scratch copy of
+the models with impact ionisation off, which signs nothing), model (the real-number
+model on parameters from block runs at the corner) and test (a unit test). "CI run of
+4d87d6f" is the last green CI run before this cut; "this cut" names a `signoff sim` run
+of the present sources. Runs are `signoff sim signoff/nyalux.toml BENCH --corner CORNER`
+unless the row says otherwise. A finding whose run has not been made says so.
 
-| finding | what shows it | result | run |
-|---|---|---|---|
-| DR1 packet handed back at DAC reset | packet bench: four successive packets against 4 C_DAC x 2 V | low range, CTIA and array extracted: -0.367 % at typical, -0.359 % at slow, -0.391 % at fast (budget 0.5 %), the runs that stopped on the first cut's schematic now run through; high range 0.004, 0.030 and 0.016 % on the first cut's schematic | packet, three corners, low range |
-| DR1 (whole conversion) | conv at typical | no whole frame finishes (the timestep stall, FC1) | conv, typical |
-| DR2 1.2 V controls on 3.3 V devices | shifters bench: swing and delay of ls_up, ls_dn and the column driver, ls_up also at VDDD 1.08 V with VDDA 3.6 V | 100 % swing at every corner; column driver 2.7 to 4.0 ns; ls_up at 1.08 V / 3.6 V 1.9 to 2.8 ns | shifters, three corners |
-| DR2 (every shifter at transistor level) | conv | every control of a 3.3 V gate goes through ls_up or a column driver, and the 1.2 V controls through the thick-oxide row driver; no whole frame finishes | conv |
-| DR3 packet loss, last packet, packet growth | packet bench with the comparator as VOUT's load | k_p 1.02 % high, 1.61 % low; last packet -0.037 % high, +0.112 % low (budget 0.3 %); 19 nA against 1 nA -0.108 % high, -0.118 % low (budget 0.1 %, pending) | packet, typical |
-| DR4 skimming step | skim_trim on the pixel with the CTIA in the loop, 8 mismatch samples a corner | residual 0.066, 0.166 and 0.116 nA at typical, slow and fast; 8 slow samples 0.001 to 0.139 nA; 7 of 8 typical samples 0.004 to 0.153 nA, the 8th stops (pending, 'tool:') | skim_trim, three corners, 8 samples |
-| DR5 over-range at the capacitor corner | counter bench with 130 counts (saturates at 127); the model's INL at fast | the thick-oxide counter bench stops at 466 us before any read (pending, 'tool:'); model not built | counter, typical |
-| DR6 over-range flag lost at the stage-2 clear | counter bench: N read before the clear, saturation in both stages | as DR5: no result yet | counter |
-| DR7 CTIA budget | ctia_op: gm and output branch; detnode with the comparator as load | gm 3.43 uS, branch 44.4 nA, gain 82.3 dB at typical; detnode 0.002 mV (high) and 0.115 mV (low) at typical | ctia_op, detnode, typical |
-| DR8 power count | conv: cell VDDA and VDDD, 1/256 of the bias block and of the column drivers, each printed | the bench prints each part; no whole conversion finishes, so no figure yet | conv |
-| DR9 noise arithmetic | the model's SNR with each noise part | not built; skim noise from .noise is 3.96 fC rms over T_INT (an estimate), 0.25 LSB in the high range against a 0.08 LSB budget | scratch .noise run of skim, typical |
-| DR10 CI time | time one conversion before the other benches | no whole frame finishes; the first cut measured about 600 timepoints a clock at 40-65 ms each | conv |
-| DR11 VTH during reset | conv: stage-1 decisions at 10 nA; the frame's event times | VTH stays on VRST until 4.0 T and RST falls at 3.5 T in the RTL; no whole frame finishes | test_sequencer_frame |
+## 2. Design review of the plan
 
-## 2. Findings of the review of the first cut
+| finding | what shows it | result | source | run |
+|---|---|---|---|---|
+| DR1 packet handed back at DAC reset | packet bench: four successive packets against 4 C_DAC x 2 V | -0.140 / -0.375 % (high / low) at typical, -0.048 / -0.358 % at slow, -0.213 / -0.406 % at fast (budget 0.5 %) | extracted | packet, this cut, three corners |
+| DR1 (whole conversion) | conv at typical | the kit's models stop the frame (FC1); on the stand-in the frame ran whole: 29 packets at 10 nA, high range, as many as the counter read | stand-in | make standin, this cut |
+| DR2 1.2 V controls on 3.3 V devices | shifters bench: swing and delay of ls_up, ls_dn and the column driver | 100 % swing at every corner; column driver 2.7 to 4.0 ns | schematic | shifters, CI run of 4d87d6f |
+| DR2 (every shifter at transistor level) | conv | every shifter of the pixel is a transistor cell in the frame; the column drivers are bridges with their cells' measured delay and drive | stand-in | make standin, this cut |
+| DR3 packet loss, last packet, packet growth | packet bench with the comparator as VOUT's load; the model's DNL at slow | last packet +0.115 / +0.276 % at typical, +0.223 / **+0.476 %** at slow (budget 0.3 %); 19 against 1 nA -0.093 / **-0.147 %** at typical (budget 0.1 %, pending); the model's DNL at slow 0.25 / 0.44 LSB at -20 C and 0.12 / 0.31 LSB at 70 C (row 0.6) | extracted; model | packet, this cut; model |
+| DR4 skimming step | skim_trim on the pixel with the CTIA in the loop, 8 mismatch samples a corner | residual 0.069, 0.167 and 0.125 nA at typical, slow and fast; worst of 24 samples 0.230 nA (limit 0.4); step 0.198 nA at typical | extracted | skim_trim, CI run of 4d87d6f; model_params, this cut |
+| DR5 over-range at the capacitor corner | counter bench with 130 counts; the model's INL at fast | the transistor counter bench stops (pending, 'tool:'); its event-driven model reads 64, 20, 127 and 63 (counter_event); the model's INL at fast 1.00 / 1.67 LSB (high / low, row 4) | test; model | counter_event and model, this cut |
+| DR6 over-range flag lost at the stage-2 clear | counter bench; the model at 21, 30 and 80 nA | counter_event reads saturation in both stages; the model reads 21, 30 and 80 nA monotonic with no wrap (tests/test_model.py) | test; model | pytest, this cut |
+| DR7 CTIA budget | ctia_op: gm and output branch; detnode with the comparator as load | gm 3.43 uS, branch 44.4 nA, gain 82.2 dB at typical; detnode 0.149 / 0.242 mV (high / low) | extracted | ctia_op and detnode, CI run of 4d87d6f |
+| DR8 power count | conv: cell VDDA and VDDD, the logic, 1/256 of the bias block and of the column drivers, each printed | 1.61 uW at 10 nA, high range (cell VDDA 1.589 uW); the kit's models stop the frame | stand-in | make standin, this cut |
+| DR9 noise arithmetic | the model's SNR with each noise part, rms code about the mean of seeded frames with q/sqrt(12) added | 76.0 dB at typical, high range (row 72, stretch 77 missed); parts in LSB: quantization 0.289, bolometer 0.101, skimming 0.230, CTIA 0.392, DAC 0.032, each an estimate from .noise | model | model, typical, this cut |
+| DR10 CI time | conv and the stand-in print timepoints and CPU time | a whole frame takes 19.7 CPU-minutes on the stand-in; the packet bench 23 CPU-minutes over its six runs (was about 110) | stand-in; extracted | make standin and packet, this cut |
+| DR11 VTH during reset | conv's stage-1 decisions at 10 nA; the frame's event times | VTH stays on VRST until 4.0 T and RST falls at 3.5 T in the RTL; packets every 8-9 clocks at 10 nA in the stand-in's frame | test; stand-in | test_sequencer_frame; make standin, this cut |
 
-| finding | what shows it | result | run |
-|---|---|---|---|
-| FC1 the timestep stall | tests/test_stall_cases.py: the kit's flop and the pixel's counter at power-up (tests/cases/stall_counter_powerup.sp) stop with the kit's models; probed builds show every retry starting from a non-finite iterate and, in thick oxide, the diverged attempt meeting an impact-ionisation multiplication above 1; the counter runs with swimpact = 0 in a scratch copy | cause found, not cured in the design: the compiled PSP103 has no voltage limiting, a diverged attempt reaches VDS above about 6 V where SWIMPACT multiplies by more than 1, and ngspice 45 restarts every smaller step of an OSDI device from it. conv rows pending, 'tool:' naming the term. One failure listed as this stall was not: skim_trim's operating point at slow was an undriven trim leg (design notes, section 4), now cured. Stand-in (signs nothing): the whole frame on a scratch copy with swimpact = 0 ran to its end at typical (see FC2 and the README) | pytest; conv, typical; make standin |
-| FC2 frame cost | conv and the stand-in print timepoints by phase and CPU time | unmet: a whole frame at typical, high range, took 84.5 CPU-minutes and 119,106 timepoints with d_cosim (stage 1: 93,394, about 363 a clock), on the stand-in's scratch models. With d_cosim, ngspice lowers trtol from 7 to 1 for its XSPICE devices; the same frame with the sequencer replayed as PWL sources keeps trtol 7 (see the README for its time). Each edge cluster takes 80-100 points at 0.05-0.8 ns; 27 % of the attempted points are rejected, and each point costs 5.2 Newton iterations of about 6.6 ms (about 700 PSP103 devices) | standin, typical, high range |
-| FC3 counter reads wrong codes | counter bench: 64, 20, 127 and 63 read in two frames | not shown: with the kit's models the bench stops at 454 us (pending, 'tool:'); on the scratch copy it read 32 where 64 was due because the solver moved the stop latch to its other state within one 1.2 ns step in which none of its inputs moved (88.5 clocks in), the same unlimited Newton step; with 200 ns source edges it read 68 and 32 and stopped at 4.70 ms. The conversion's own packet count is shown by the stand-in frame | counter, typical (kit and scratch copy) |
-| FC4 two IBIAS models | every deck includes benches/ibias.inc, 1 uA with 100 MOhm to ground | done: skim_trim, bias, the CTIA benches and conv include it | all benches |
-| FC5 trim without the CTIA's offset | skim_trim on the pixel: ctia, caps, dac and cmp in the loop, code chosen by VOUT's slope at zero signal, C_eff from a known 2 nA | residual 0.069, 0.167 and 0.125 nA at typical, slow and fast; 8 samples a corner with the CTIA's devices in the draw, worst 0.230 nA (limit 0.4); every run solves since the unselected legs' dump was made an NMOS (design notes, section 4) | signoff sim skim_trim, three corners, 8 samples; CTIA, array and comparator extracted |
-| FC6 bias settling | bias bench: a column of 256 skim sources, supplies ramped from zero; conv holds reset for 400 us and prints VSKP at the frame's start and end | the skimming current settles 11.3 to 11.6 ms after power-up (2.8 frames); in the stand-in frame VSKP is 2.354819 V at the frame's start and end | bias, three corners; standin |
-| FC7 the CDS load | ctia_loop, packet, detnode and ctia_op load VOUT with the comparator itself, now its extracted layout | the CTIA benches carry the drawn comparator; phase margin 63.9 to 68.2 deg, detnode 0.069 to 0.400 mV at three corners (README) | ctia_loop, packet, detnode; CI run of 4a57efb |
-| FC8 power with boost and slow edges | conv prints power with each part; the packet bench prints the DAC's and the boost's charge | stand-in frame at 10 nA, typical, high range, first-cut DAC: 2.01 uW (cell VDDA 1.99, VDDD 0.003, bias share 0.002, driver share 0.017 uW) against 1.5 uW; see the README for the reworked DAC | standin, typical; packet |
-| FC9 skimming reference supply | skim_trim with VDDSK 10 mV above and below VDDA | residual moves by 0.0006 nA (typical), 0.0002 nA (slow) and 0.0024 nA (fast) | skim_trim, three corners |
-| FC10 packet grows with the signal | packet bench, 19 nA against 1 nA; scratch copies of its single-packet run with S, VBN and VBP saved | unmet (-0.092 % high, -0.143 % low at typical; see the README). Cause found: BOOST moves S by I_SIG (1/gm - 1/gm_boost) for its whole 6 us and the bolometer takes the difference; BOOST cannot be shortened while its switched legs kick the shared bias lines by 18-29 mV (design notes, section 9). Three attempts recorded; the third (a bias held in the pixel for the boost legs) quiets the lines on a scratch copy and waits to be drawn | packet; scratch diagnosis runs, typical |
+## 3. Review of the first cut
 
-## 3. Cases of the second reading
+| finding | what shows it | result | source | run |
+|---|---|---|---|---|
+| FC1 the timestep stall | tests/test_stall_cases.py; conv with the kit's models | cause found, not cured: the compiled PSP103 has no voltage limiting, a diverged attempt reaches VDS above about 6 V where SWIMPACT multiplies by more than 1, and ngspice 45 restarts every smaller step of an OSDI device from it. The frame stops at typical at 375.4 us (high range) and 139.2 us (low range); the attempts are in the design notes, section 11 | test; extracted | pytest; conv, typical, this cut |
+| FC2 frame cost | conv and the stand-in print timepoints by phase and CPU time | unmet: 59,350 timepoints and 16.8 to 19.7 CPU-minutes a frame at typical, high range, against 10 (was 84.5 on the first cut) | stand-in | make standin, this cut |
+| FC3 counter reads wrong codes | counter bench | not shown with the kit's models (the bench stops, pending); on the scratch copy the transistor counter once read 32 for 64 (a diverged step flipped a latch, pending); the event-driven counter of the frame reads every code of the bench right | test | counter_event, this cut |
+| FC4 two IBIAS models | every deck includes benches/ibias.inc | done | schematic | all benches |
+| FC5 trim without the CTIA's offset | skim_trim on the pixel | residual 0.069 / 0.167 / 0.125 nA at typical / slow / fast, worst of 24 samples 0.230 nA | extracted | skim_trim, CI run of 4d87d6f |
+| FC6 bias settling | bias bench; conv prints VSKP at the frame's start and end | the skimming current settles 11.3 to 11.6 ms after power-up with a column's load (pending); the frame starts from its operating point | schematic | bias, CI run of 4d87d6f |
+| FC7 the CDS load | ctia_loop, packet, detnode and ctia_op load VOUT with the extracted comparator | phase margin 63.9 to 68.2 deg, detnode 0.069 to 0.400 mV at three corners | extracted | CI run of 4d87d6f |
+| FC8 power with boost and slow edges | conv prints power by part at 10 nA; the packet bench the DAC's and boost's charge | 1.61 uW on the stand-in at 10 nA; boost 8.4 pC and DAC 2.03 pC a packet at typical, high range; not yet run at 19 nA | stand-in; extracted | make standin; packet, this cut |
+| FC9 skimming reference supply | skim_trim with VDDSK 10 mV off VDDA | residual moves by 0.0006 / 0.0002 / 0.0024 nA | extracted | skim_trim, CI run of 4d87d6f |
+| FC10 packet grows with the signal | packet bench, 19 against 1 nA | unmet: -0.093 / -0.147 % at typical; cause found (design notes, section 9); three attempts recorded | extracted | packet, this cut |
 
-| case | what shows it | result | run |
-|---|---|---|---|
-| BP's 2 V edge makes the CTIA slew | packet bench with the current-limited BP (about 0.28 uA, 4 us ramp) | k_p 1.02 % high, 1.61 % low, far below the 4-9 % of the hard edge | packet, typical |
-| VTH leaves VRST as C_REF's sampling ends | frame: RST falls at 3.5 T, VTH moves at 4.0 T; column driver delay | RST falls at 3.5 T in the RTL; 6 us of hold against a slowest column driver of 4.0 ns | test_sequencer_frame, shifters at slow |
-| last stage-1 compare before VOUT settles | frame: INT falls at 259.5 T, the last compare is at 260 T | INT falls at 259.5 T and the last stage-1 compare comes at 260 T, 6 us later; not yet shown in a whole conversion | test_sequencer_frame |
+## 4. Review of the drawn core
 
-## 4. The drawn core
+| finding | what shows it | result | source | run |
+|---|---|---|---|---|
+| DC1 column bias lines carry 30 times the benches' load | the packet rows with the column's load and the column's other pixels taking a packet | not yet shown: the column bench, the lumped gates on every bias line and the held bias of the boost legs are the next step of the pixel's design | | |
+| DC2 VRST carries the parked detectors' current | a bench with the column's summed current on a park line | not yet shown: the park line VPK and its bench come with the column bench | | |
+| DC3 the power row is missed by the design | conv's power by part | shown: 1.61 uW at 10 nA on the stand-in's whole frame; the kit's frame stops and its parts, completed by estimates, read 1.54 uW; pending lists the row as unmet by the design. Not yet shown at 19 nA; the cut of the CTIA's tail and the shorter boost are not built | stand-in | make standin and conv, this cut |
+| DC4 the benches feed DET from an ideal source | detnode, ctia_loop and packet with the skimming block at its trimmed code | not yet shown: comes with the column bench | | |
+| DC5 the decision-latch bench drives CMP from 1 kOhm | declatch through the row driver and the column's load | not yet shown: comes with the column bench | | |
+| DC6 the record | signoff/pending, this table, time-outs on every simulator run with a test, a rising-edge count with unequal rises and falls, the planted fault's comment | shown: pending quotes each row's run; every simulator and tool run goes through scripts/simulate.py (tests/test_simulate.py kills a hung run); tests/test_conversion.py counts three rises against two falls; the fault's comment names the counter's DOUT driver PMOS it copies | test | pytest, this cut |
+| DC7 a lighter frame is allowed and untried | conv at typical, both ranges, to its end or to a recorded stop | shown: the sequencer replayed, the drivers bridged, the logic event-driven; stops at typical 375.4 us (high range) and 139.2 us (low range) with the kit's models; the stand-in's frame ran whole (design notes, section 11) | extracted; stand-in | conv and make standin, this cut |
+| DC8 figures differ between documents, no datasheet | the datasheet as the one home of the figures | not yet shown: the datasheet is listed in pending | | |
 
-| item | what shows it | result | run |
-|---|---|---|---|
-| CTIA drawn, input pair interdigitated (A B B A) | signoff run signoff/ctia.toml: KLayout DRC, LVS, extraction, ctia_alone | DRC 0 errors, LVS match, 4039 um2, 480 fF of wiring; phase margin 60.2-64.6 deg extracted at three corners, both ranges (limit 55) | signoff run signoff/ctia.toml |
-| C_INT and C_DAC in common centroid with a dummy ring | signoff run signoff/caps.toml: DRC, LVS, extraction, caps_alone | DRC 0 errors, LVS match, 6237 um2, 344 fF of wiring; packet against half the C_INT swing +0.16 to +0.24 % extracted (limit 2 %) | signoff run signoff/caps.toml |
-| comparator drawn, inputs in common centroid (P N N P) | signoff run signoff/cmp.toml: DRC, LVS, extraction, cmp_alone | DRC 0 errors, LVS match (27 devices), 632 um2, 81.7 fF of wiring; cmp_alone 0 failures extracted at three corners; offset shift -3.25 to -4.25 mV (was +24 to +34 mV on the first drawing) | signoff run signoff/cmp.toml |
-| planted layout fault | tests/faults/caps_centroid_unit_swapped.patch, a [[fault]] of signoff/caps.toml | LVS catches it | signoff run signoff/caps.toml |
-| detnode, ctia_pm and the 10 nA conversion on the extracted core | nyalux.toml gives ctia and caps their layout keys, so every pixel bench simulates their extracted netlists | detnode 0.175 / 0.143 mV at typical (low / high range); ctia_pm and the rest from the signoff run; the conversion stops as conv_typical (pending) | detnode, typical |
+## 5. Review of the revised plan
 
-## 5. Crossed corners
+| finding | what shows it | result | source | run |
+|---|---|---|---|---|
+| RV1 a 2 us boost cannot carry a high-range packet | the packet rows with BOOST ended per range | not yet shown: BOOST still lasts to XFR's fall; its end per range comes with the held bias of the boost legs | | |
+| RV2 the power budget did not close | power by part, then the tail proportional to absolute temperature | partly shown: each part of the frame measured (1.61 uW on the stand-in, cell VDDA 1.589 uW); the budget's changes are not built | stand-in | make standin, this cut |
+| RV3 logic as RTL alone leaves the stall sites | the drivers as bridges, a solved start, power from windows where the frame stops | shown: the drivers are bridges with their cells' edges and drive, the frame starts from the kit's operating point, and a stopped frame prints its power completed from the clocks it reached (1.54 uW at typical, high range); it still stops | extracted | conv, this cut |
+| RV4 six frames do not fit the CI budget | the frame, the model and the packet bench within their CPU budgets | frame 19.7 CPU-minutes on the stand-in against 10 (unmet, FC2); model about 2 CPU-minutes a run against 3; packet bench 23 over its six runs against 40 | stand-in; model; extracted | this cut |
+| RV5 the held bias's sample switches kick the lines with the scene | the column bench with the sample switches acting on every stage-1 clock | not yet shown: comes with the held bias | | |
+
+## 6. Crossed corners
 
 Each block's shortest bench once at the crossings of the specification's ranges, outside
 CI (`make crossed`, benches/crossed.toml; CTIA and array extracted, the rest schematic;
-one nominal run each). Crossings: ss_cold_hi (ss, -20 C, 3.6 / 1.32 V, wcs), ss_hot_lo
-(ss, 70 C, 3.0 / 1.08 V, wcs), ff_hot_lo (ff, 70 C, 3.0 / 1.08 V, bcs), ss_bcs (ss,
--20 C, 3.0 / 1.08 V, bcs passives), ff_wcs (ff, 70 C, 3.6 / 1.32 V, wcs passives).
+one nominal run each; the runs of an earlier cut, not rerun on this one). Crossings:
+ss_cold_hi (ss, -20 C, 3.6 / 1.32 V, wcs), ss_hot_lo (ss, 70 C, 3.0 / 1.08 V, wcs),
+ff_hot_lo (ff, 70 C, 3.0 / 1.08 V, bcs), ss_bcs (ss, -20 C, 3.0 / 1.08 V, bcs passives),
+ff_wcs (ff, 70 C, 3.6 / 1.32 V, wcs passives).
 
 | bench (limit) | ss_cold_hi | ss_hot_lo | ff_hot_lo | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
 | detnode mV, low / high (<= 0.5) | 0.196 / 0.075 | 0.038 / 0.088 | 0.138 / 0.190 | 0.142 / 0.210 | 0.205 / 0.110 |
 | ctia_loop worst PM deg (>= 55) | 64.4 | 65.1 | 63.8 | 63.8 | 64.5 |
 | ctia_op gm uS (>= 3, DR7) | 4.06 | **2.94** | **2.99** | 4.05 | 3.003 |
-| skim_trim residual nA (<= 0.4) | 0.131 | 0.020 | 0.170 | 0.166 (was: operating point failed, before the skim's dump was made an NMOS) | 0.117 |
+| skim_trim residual nA (<= 0.4) | 0.131 | 0.020 | 0.170 | 0.166 | 0.117 |
 | shifters swing % (>= 90) | 100 | 100 | 100 | 100 | 100 |
-| declatch failures (0) | 0 | 0 | 0 | 0 | 0 |
 | declatch failures (0), drawn comparator, +-60 mV compares / hold margin ns | 0 / 9.3 | 0 / 17.7 | 0 / 12.2 | 0 / 16.9 | 0 / 8.3 |
 | bias startup error % (<= 1) / settling ms | 1e-4 / 11.25 | 1e-4 / 12.26 | 1e-4 / 11.67 | 1e-4 / 11.27 | 1e-4 / 11.65 |
 | caps_alone %, low / high (+-2) | 0.24 / 0.19 | 0.23 / 0.19 | 0.23 / 0.16 | 0.23 / 0.16 | 0.24 / 0.19 |
 | ctia_alone PM deg, low / high (>= 55) | 64.4 / 60.0 | 63.7 / 64.7 | 62.7 / 61.6 | 64.8 / 56.8 | 63.4 / 64.5 |
-| cmp_alone failures (0), schematic comparator | stalls | **2** | stalls | stalls | 0 |
 | cmp_alone failures (0), drawn comparator extracted | stalls (5.0 us, rsth) | 0 | 0 | 0 | 0 |
 
-Missed at the crossings: DR7's gm at 70 C and 3.0 V (2.94 uS ss, 2.99 uS ff; the
-weak-inversion pair's gm falls as 1/T from a fixed tail, which loses a little current
-at 3.0 V; a further 40 nA tail unit or a PTAT share in the bias is the fix, not made);
-cmp_alone with 2 wrong VMID decisions at ss_hot_lo on the schematic comparator (cause not established; the drawn comparator makes none there, signoff sim benches/crossed.toml cmp_alone, and ss_bcs's skim trim now solves, signoff sim skim_trim, both run on this cut). Packet at
-ss_hot_lo: high range met, low range signal packet -0.141 % (missed at the locked corners
-too). counter and conv stall as at the locked corners.
+Missed at the crossings: DR7's gm at 70 C and 3.0 V (2.94 uS ss, 2.99 uS ff; listed in
+pending as crossed_ctia_gm). The counter and conv stall as at the locked corners.
