@@ -317,7 +317,7 @@ def start_nodes(text):
     return ".nodeset " + "\n+ ".join(values) + "\n"
 
 
-def solve_start(corner, high_range, workdir, skim_code, packet_code, drivers):
+def solve_start(corner, high_range, workdir, skim_code, packet_code, drivers, signal):
     (workdir / "start").mkdir(exist_ok=True)
     header = corner.get("scratch_header")
     if header is None:
@@ -325,7 +325,8 @@ def solve_start(corner, high_range, workdir, skim_code, packet_code, drivers):
         scratch = conv_standin.scratch_models(KIT, workdir / "start")
         header.write_text(conv_standin.scratch_header(pathlib.Path(corner["header"]).read_text(),
                                                       KIT / "models", scratch))
-    text = circuit(dict(corner, header=str(header)), high_range, skim_code, packet_code, drivers)
+    text = circuit(dict(corner, header=str(header)), high_range, skim_code, packet_code, drivers,
+                   signal)
     deck_path = workdir / "start" / "start.sp"
     deck_path.write_text(START_DECK.format(circuit=text))
     log = simulate.ngspice(deck_path, 600)
@@ -342,7 +343,7 @@ TRANSIENT_OP = re.compile(r"transient op\b", re.I)
 # ----------------------------------------------------------------------------
 # The frame
 # ----------------------------------------------------------------------------
-def circuit(corner, high_range, skim_code, packet_code, drivers):
+def circuit(corner, high_range, skim_code, packet_code, drivers, signal):
     """The bench around the pixel: its analog path at transistor level, the logic
     that answers the comparator as event-driven models, the drivers as bridges."""
     vdd = corner["vdd"]
@@ -394,7 +395,7 @@ Cdetcom  detcom  0 2p
 * Detector: bolometer and signal
 Rbolo    det     detcom 10Meg
 Cbolo    det     detcom 50f
-Isig     det     detcom {SIGNAL[high_range]}
+Isig     det     detcom {signal:.6g}
 
 * Shared bias from IBIAS
 Xbias    vdda_b vddsk 0 ibias vbp vcp vcn vbn vskp vskc bias
@@ -424,13 +425,13 @@ Cdout    dout    0 5f
 """
 
 
-def deck(corner, high_range, skim_code, packet_code, drivers, nodeset=""):
+def deck(corner, high_range, skim_code, packet_code, drivers, signal, nodeset=""):
     phases = "\n".join(
         f"let n_{name} = mean(time ge {posedge(first):.9g} and time lt {posedge(last):.9g})"
         f" * length(time)\necho \"timepoints_{name} = $&n_{name}\""
         for name, first, last in PHASES)
     return f"""* conv: whole transistor conversion
-{circuit(corner, high_range, skim_code, packet_code, drivers)}
+{circuit(corner, high_range, skim_code, packet_code, drivers, signal)}
 * Start of the operating point (solve_start)
 {nodeset}
 .control
@@ -464,11 +465,11 @@ def standin_corner(corner, scratch):
     return dict(corner, header=str(header), scratch_header=header)
 
 
-def run_frame(corner, high_range, workdir, skim_code, packet_code, drivers):
+def run_frame(corner, high_range, workdir, skim_code, packet_code, drivers, signal):
     """The frame's log, its CPU time, and the error that stopped it (or None)."""
-    nodeset = solve_start(corner, high_range, workdir, skim_code, packet_code, drivers)
+    nodeset = solve_start(corner, high_range, workdir, skim_code, packet_code, drivers, signal)
     deck_path = workdir / "conv.sp"
-    deck_path.write_text(deck(corner, high_range, skim_code, packet_code, drivers, nodeset))
+    deck_path.write_text(deck(corner, high_range, skim_code, packet_code, drivers, signal, nodeset))
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         log, failure = simulate.ngspice(deck_path), None
@@ -535,11 +536,12 @@ class FrameStopped(Exception):
         self.parts = parts
 
 
-def convert(corner, high_range, workdir):
+def convert(corner, high_range, workdir, signal=None):
     """Skim trim, then one whole conversion; the figures in print order. A frame
     that stops still prints what it reached and its power parts, estimated over
     the clocks it did not reach (a stand-in that signs nothing), then fails."""
     figures = {}
+    signal = SIGNAL[high_range] if signal is None else signal
 
     # Block runs for the model at this corner, with the skimming trim at zero
     # signal, then the packet trim that aligns the joins (the datasheet's procedure)
@@ -555,7 +557,8 @@ def convert(corner, high_range, workdir):
     logic = frame_power.characterise_logic(corner, workdir, T)
     events_text = replayed_events(run_sequencer_events(workdir))
     (workdir / SEQUENCER_EVENTS).write_text(events_text)
-    log, cpu, failure = run_frame(corner, high_range, workdir, skim_code, packet_code, drivers)
+    log, cpu, failure = run_frame(corner, high_range, workdir, skim_code, packet_code, drivers,
+                                  signal)
     figures["frame_cpu_s"] = cpu
     measured = spicelog.read_figures(log)
     reached = spicelog.require(measured, ["frame_reached"])["frame_reached"]
@@ -574,7 +577,7 @@ def convert(corner, high_range, workdir):
     packets, ramp, code = conversion.code(
         [levels[f"dout_{k}"] for k in conversion.PACKET_CLOCKS],
         [levels[f"dout_{k}"] for k in conversion.RAMP_CLOCKS], corner["vddd"])
-    expected = conversion.formula_code(SIGNAL[high_range], high_range == 1)
+    expected = conversion.formula_code(signal, high_range == 1)
 
     times, (request,) = model_params.read_columns(workdir / "pk.txt", 1)
     figures["packets"] = packets
@@ -584,7 +587,7 @@ def convert(corner, high_range, workdir):
     figures["code"] = code
     figures["code_formula"] = expected
     figures["error_pct"] = conversion.error_pct(code, expected)
-    figures["model_code"] = model.model_code(params, SIGNAL[high_range], skim_code, packet_code,
+    figures["model_code"] = model.model_code(params, signal, skim_code, packet_code,
                                              workdir / "model")
     figures["match_lsb"] = abs(code - figures["model_code"])
     figures.update(parts)
@@ -606,6 +609,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--hirange", type=float,
                         default=float(os.environ.get("SIGNOFF_HIRANGE", "nan")))
+    parser.add_argument("--signal-na", type=float,
+                        help="input other than the rows' 10 nA (high) or 2.5 nA (low), for project figures")
     args = parser.parse_args(argv)
     corner = corners.from_environment("conv")
     scratch = os.environ.get(conv_standin.MODELS_VARIABLE)
@@ -613,7 +618,9 @@ def main(argv=None):
     if scratch:
         corner = standin_corner(corner, scratch)
     try:
-        report(convert(corner, corners.parse_range(args.hirange, "conv"), corner["dir"]), prefix)
+        signal = None if args.signal_na is None else args.signal_na * 1e-9
+        report(convert(corner, corners.parse_range(args.hirange, "conv"), corner["dir"], signal),
+               prefix)
     except FrameStopped as stop:
         # The power of a stopped frame is printed as a stand-in: it signs nothing.
         report(stop.figures, prefix)

@@ -91,7 +91,13 @@ N equal to the 29 packets the DAC took; power 1.61 uW (cell VDDA 1.589, cell VDD
 0.0002, logic 0.005, bias share 0.002, driver share 0.017 uW) against the 1.5 uW row;
 59,350 timepoints, 16.8 and 19.7 CPU-minutes in two runs (`make standin`, this cut), against
 the 10-minute aim (FC2, pending). The model at the same corner, on block runs made
-inside the same bench, read 1903 too: standin_match_lsb = 0.
+inside the same bench, read 1903 too: standin_match_lsb = 0. At 19 nA (a project figure)
+the stand-in stopped too, at clock 240 (2911.8 us); its power from the clocks it reached,
+completed by estimates, is 1.89 uW (cell VDDA 1.863 uW). With the kit's models the CI run
+of this cut stopped the frame at slow at clock 54 (high range) and 18 (low range); at
+fast the bench stopped before the frame, in its short transistor run of the counter.
+The whole CI run (`.ci/run` on a fresh clone) took 117.7 CPU-minutes and 20.6 minutes on
+8 cores.
 
 **Model**, `signoff sim signoff/nyalux.toml model --corner CORNER` on this cut (block
 runs with the CTIA, array and comparator extracted, then the SystemVerilog model in

@@ -27,7 +27,7 @@ unless the row says otherwise. A finding whose run has not been made says so.
 | DR7 CTIA budget | ctia_op: gm and output branch; detnode with the comparator as load | gm 3.43 uS, branch 44.4 nA, gain 82.2 dB at typical; detnode 0.149 / 0.242 mV (high / low) | extracted | ctia_op and detnode, CI run of 4d87d6f |
 | DR8 power count | conv: cell VDDA and VDDD, the logic, 1/256 of the bias block and of the column drivers, each printed | 1.61 uW at 10 nA, high range (cell VDDA 1.589 uW); the kit's models stop the frame | stand-in | make standin, this cut |
 | DR9 noise arithmetic | the model's SNR with each noise part, rms code about the mean of seeded frames with q/sqrt(12) added | 76.0 dB at typical, high range (row 72, stretch 77 missed); parts in LSB: quantization 0.289, bolometer 0.101, skimming 0.230, CTIA 0.392, DAC 0.032, each an estimate from .noise | model | model, typical, this cut |
-| DR10 CI time | conv and the stand-in print timepoints and CPU time | a whole frame takes 19.7 CPU-minutes on the stand-in; the packet bench 23 CPU-minutes over its six runs (was about 110) | stand-in; extracted | make standin and packet, this cut |
+| DR10 CI time | conv and the stand-in print timepoints and CPU time; the CI run's user time | a whole frame takes 16 to 20 CPU-minutes on the stand-in; the packet bench 23 CPU-minutes over its six runs (was about 110); the whole CI run 117.7 CPU-minutes and 20.6 minutes on 8 cores | stand-in; extracted | make standin and packet; .ci/run on a fresh clone of this cut |
 | DR11 VTH during reset | conv's stage-1 decisions at 10 nA; the frame's event times | VTH stays on VRST until 4.0 T and RST falls at 3.5 T in the RTL; packets every 8-9 clocks at 10 nA in the stand-in's frame | test; stand-in | test_sequencer_frame; make standin, this cut |
 
 ## 3. Review of the first cut
@@ -41,7 +41,7 @@ unless the row says otherwise. A finding whose run has not been made says so.
 | FC5 trim without the CTIA's offset | skim_trim on the pixel | residual 0.069 / 0.167 / 0.125 nA at typical / slow / fast, worst of 24 samples 0.230 nA | extracted | skim_trim, CI run of 4d87d6f |
 | FC6 bias settling | bias bench; conv prints VSKP at the frame's start and end | the skimming current settles 11.3 to 11.6 ms after power-up with a column's load (pending); the frame starts from its operating point | schematic | bias, CI run of 4d87d6f |
 | FC7 the CDS load | ctia_loop, packet, detnode and ctia_op load VOUT with the extracted comparator | phase margin 63.9 to 68.2 deg, detnode 0.069 to 0.400 mV at three corners | extracted | CI run of 4d87d6f |
-| FC8 power with boost and slow edges | conv prints power by part at 10 nA; the packet bench the DAC's and boost's charge | 1.61 uW on the stand-in at 10 nA; boost 8.4 pC and DAC 2.03 pC a packet at typical, high range; not yet run at 19 nA | stand-in; extracted | make standin; packet, this cut |
+| FC8 power with boost and slow edges | conv prints power by part at 10 nA; the packet bench the DAC's and boost's charge | 1.61 uW on the stand-in at 10 nA and 1.89 uW at 19 nA (the stand-in stopped at clock 240 there; the rest estimated); boost 8.4 pC and DAC 2.03 pC a packet at typical, high range | stand-in; extracted | make standin; packet, this cut |
 | FC9 skimming reference supply | skim_trim with VDDSK 10 mV off VDDA | residual moves by 0.0006 / 0.0002 / 0.0024 nA | extracted | skim_trim, CI run of 4d87d6f |
 | FC10 packet grows with the signal | packet bench, 19 against 1 nA | unmet: -0.093 / -0.147 % at typical; cause found (design notes, section 9); three attempts recorded | extracted | packet, this cut |
 
@@ -51,7 +51,7 @@ unless the row says otherwise. A finding whose run has not been made says so.
 |---|---|---|---|---|
 | DC1 column bias lines carry 30 times the benches' load | the packet rows with the column's load and the column's other pixels taking a packet | not yet shown: the column bench, the lumped gates on every bias line and the held bias of the boost legs are the next step of the pixel's design | | |
 | DC2 VRST carries the parked detectors' current | a bench with the column's summed current on a park line | not yet shown: the park line VPK and its bench come with the column bench | | |
-| DC3 the power row is missed by the design | conv's power by part | shown: 1.61 uW at 10 nA on the stand-in's whole frame; the kit's frame stops and its parts, completed by estimates, read 1.54 uW; pending lists the row as unmet by the design. Not yet shown at 19 nA; the cut of the CTIA's tail and the shorter boost are not built | stand-in | make standin and conv, this cut |
+| DC3 the power row is missed by the design | conv's power by part | shown: 1.61 uW at 10 nA on the stand-in's whole frame; the kit's frame stops and its parts, completed by estimates, read 1.54 uW; pending lists the row as unmet by the design. At 19 nA the stand-in stopped too, at clock 240, and its parts completed by estimates read 1.89 uW; the cut of the CTIA's tail and the shorter boost are not built | stand-in | make standin and conv, this cut |
 | DC4 the benches feed DET from an ideal source | detnode, ctia_loop and packet with the skimming block at its trimmed code | not yet shown: comes with the column bench | | |
 | DC5 the decision-latch bench drives CMP from 1 kOhm | declatch through the row driver and the column's load | not yet shown: comes with the column bench | | |
 | DC6 the record | signoff/pending, this table, time-outs on every simulator run with a test, a rising-edge count with unequal rises and falls, the planted fault's comment | shown: pending quotes each row's run; every simulator and tool run goes through scripts/simulate.py (tests/test_simulate.py kills a hung run); tests/test_conversion.py counts three rises against two falls; the fault's comment names the counter's DOUT driver PMOS it copies | test | pytest, this cut |
