@@ -245,6 +245,13 @@ printed "timestep too small".
 | 4. As 3 with `set xtrtol=7`, the analog default, in place of the 1 that XSPICE devices force | 0.26 us, in the supply ramp | | no: on the scratch models over 40 clocks it took half the timepoints but the frame was wrong (packets at clocks 6, 10, 16 in place of 13, 21, 30; VOUT fell to 0.13 V), so trtol 1 is kept for accuracy |
 | 5. As 3, started from the bench's operating point in place of the supply ramp: gmin and source stepping diverge on the kit's models from zero, so the operating point of the same circuit on the scratch models is given to the kit's models as .nodeset (a start for Newton only); the kit's models then solve it with no stepping | high range 375.4 us (clock 30.5, node ibias); low range 139.2 us (clock 11, cause unrecorded) | 73 s and 16 s to the stop | yes: the bench as it stands |
 
+In the CI run of this cut the frame stopped at slow at clock 54 (high range) and 18 (low
+range). At fast the bench stopped before its frame, in the short transistor run that
+measures the pixel's logic energy: the thick-oxide counter stalled at its first counts
+(60.5 us, node cnt) in both ranges, as the counter bench does (dr5_dr6_counter).
+The stand-in at 19 nA stopped too, at clock 240 of 344 (2911.8 us): the scratch copy
+removes the avalanche that makes a diverged attempt fatal, not every diverged attempt.
+
 Each stop falls at another place whenever the trajectory changes, as section 6 says of the
 stall: a quiet stretch before a negedge, a compare, the bias node. With the scratch copy of
 the models (swimpact = 0), the same frame runs to its end (the stand-in, README).
@@ -270,3 +277,7 @@ driving VOUT, and .noise of the detector, skimming source, CTIA loop and DAC swi
 | S settles for tens of microseconds after the operating point, a packet or an INT edge | The loop's slow pole through the 10 MOhm detector | Each packet is read from lines fitted 30 us later, with a bend check |
 | The skimming noise is 0.23 LSB and the CTIA's 0.39 LSB at 19 nA, typical, against the architecture's 0.08 and 0.02 | The shared bias block gives 2.2 of the skim's 3.65 fC; the CTIA's part is the input pair's flicker noise below 100 Hz turned into current by the detector | Not changed: the SNR is 76.0 dB at typical against the 72 dB row, and misses its 77 dB stretch |
 | VOUT steps +3.6 mV (high range) and +15.6 mV (low range) when CDS sampling ends, at typical | The reset switch's charge, on the edge that ends sampling (the architecture's note on CDS) | An offset of the code that the skimming trim takes up; the thresholds follow the interface and the model starts VOUT at zero, so the model reads about 0.23 LSB (high) and 1.0 LSB (low) apart from the transistors on this account; the block run prints it as v_reset_step |
+
+| failure | cause | fix |
+|---|---|---|
+| A model run took about 165 CPU-seconds in Icarus | The model stepped clock by clock, and each Icarus function call costs microseconds | Without noise the first-order loop's count is the integrated swing above the threshold, in packets, rounded up, so the noiseless path is a closed form; a test holds it to the clock-by-clock path over 400 inputs up to 85 nA; 5 to 13 CPU-seconds a run |
