@@ -96,8 +96,9 @@ the stand-in stopped too, at clock 240 (2911.8 us); its power from the clocks it
 completed by estimates, is 1.89 uW (cell VDDA 1.863 uW). With the kit's models the CI run
 of this cut stopped the frame at slow at clock 54 (high range) and 18 (low range); at
 fast the bench stopped before the frame, in its short transistor run of the counter.
-The whole CI run (`.ci/run` on a fresh clone) took 117.7 CPU-minutes and 20.6 minutes on
-8 cores.
+The whole CI run (`.ci/run` on a fresh clone of commit 36769af, green: caps, cmp and ctia
+SIGNOFF PASS, nyalux SIGNOFF OPEN, the stand-in's frame passed) took 107.3 CPU-minutes
+and 17.5 minutes on 8 cores.
 
 **Model**, `signoff sim signoff/nyalux.toml model --corner CORNER` on this cut (block
 runs with the CTIA, array and comparator extracted, then the SystemVerilog model in
