@@ -498,7 +498,7 @@ def power(corner, workdir, drivers, logic, events_text):
     were estimated (frame_power.frame_supply_power)."""
     times, (vdda, vddd, bias) = model_params.read_columns(workdir / "supplies.txt", 3)
     times_pk, (request,) = model_params.read_columns(workdir / "pk.txt", 1)
-    rises = rises_at(times_pk, request, corner["vddd"] / 2)
+    rises = conversion.rise_times(times_pk, request, corner["vddd"] / 2)
     packet_clocks = {int((time - posedge(0)) // T) for time in rises}
     supplies = {}
     estimated = False
@@ -508,7 +508,7 @@ def power(corner, workdir, drivers, logic, events_text):
         supplies[name], partial = frame_power.frame_supply_power(per_clock, packet_clocks, T)
         estimated |= partial
     times_dec, (decision,) = model_params.read_columns(workdir / "dec.txt", 1)
-    ones = len(rises_at(times_dec, decision, corner["vddd"] / 2))
+    ones = len(conversion.rise_times(times_dec, decision, corner["vddd"] / 2))
     if estimated:
         # decisions of 1 scaled to the whole frame from the part that ran
         ones = round(ones * frame_power.CLOCKS * T / max(times_dec[-1] - posedge(0), T))
@@ -518,12 +518,6 @@ def power(corner, workdir, drivers, logic, events_text):
     driver_w /= frame_power.CLOCKS * T
     parts = conversion.power_parts(supplies["vdda"], supplies["vddd"], logic_w, supplies["bias"], driver_w)
     return parts, estimated
-
-
-def rises_at(times, values, threshold):
-    """Times of the upward crossings of `threshold`."""
-    return [t1 for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:]))
-            if v0 < threshold <= v1]
 
 
 class FrameStopped(Exception):
@@ -581,8 +575,9 @@ def convert(corner, high_range, workdir, signal=None):
 
     times, (request,) = model_params.read_columns(workdir / "pk.txt", 1)
     figures["packets"] = packets
-    figures["packets_taken"] = len([time for time in rises_at(times, request, corner["vddd"] / 2)
-                                    if time < posedge(261)])
+    stage_one = [time for time in conversion.rise_times(times, request, corner["vddd"] / 2)
+                 if time < posedge(261)]
+    figures["packets_taken"] = len(stage_one)
     figures["ramp"] = ramp
     figures["code"] = code
     figures["code_formula"] = expected

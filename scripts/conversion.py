@@ -84,14 +84,19 @@ def power_parts(cell_vdda, cell_vddd, logic, bias, drivers):
     return parts
 
 
-def count_rises(times, values, threshold):
-    """Number of upward crossings of `threshold`; inputs must be finite and sorted."""
+def rise_times(times, values, threshold):
+    """Times of the upward crossings of `threshold`; inputs must be finite and sorted."""
     if len(times) != len(values) or len(times) < 2:
         raise ValueError("need two or more samples of equal length")
-    count = 0
+    rises = []
     for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
         if not (math.isfinite(v0) and math.isfinite(v1)) or t1 < t0:
             raise ValueError(f"garbled sample near t = {t1}")
         if v0 < threshold <= v1:
-            count += 1
-    return count
+            rises.append(t1)
+    return rises
+
+
+def count_rises(times, values, threshold):
+    """Number of upward crossings of `threshold`."""
+    return len(rise_times(times, values, threshold))

@@ -335,17 +335,23 @@ def read_columns(path, count):
     return times, columns
 
 
+def bracket(points, at):
+    """Indices of the two neighbouring points of a sorted list that enclose `at`."""
+    low, high = 0, len(points) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if points[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    return low, high
+
+
 def sample(times, values, at):
     """Linear interpolation of a waveform at `at`, inside its time span."""
     if not times[0] <= at <= times[-1]:
         raise ParameterError(f"no waveform at {at:.4g} s (run ends at {times[-1]:.4g} s)")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= at:
-            low = middle
-        else:
-            high = middle
+    low, high = bracket(times, at)
     if times[high] == times[low]:
         return values[high]
     share = (at - times[low]) / (times[high] - times[low])
@@ -856,13 +862,7 @@ def interpolate(freqs, density, frequency):
     the first point's value below them."""
     if frequency <= freqs[0]:
         return density[0]
-    low, high = 0, len(freqs) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if freqs[middle] <= frequency:
-            low = middle
-        else:
-            high = middle
+    low, high = bracket(freqs, frequency)
     if density[low] <= 0 or density[high] <= 0:
         share = (frequency - freqs[low]) / (freqs[high] - freqs[low])
         return density[low] + share * (density[high] - density[low])
