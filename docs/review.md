@@ -57,6 +57,7 @@ unless the row says otherwise. A finding whose run has not been made says so.
 | DC6 the record | signoff/pending, this table, time-outs on every simulator run with a test, a rising-edge count with unequal rises and falls, the planted fault's comment | shown: pending quotes each row's run; every simulator and tool run goes through scripts/simulate.py (tests/test_simulate.py kills a hung run); tests/test_conversion.py counts three rises against two falls; the fault's comment names the counter's DOUT driver PMOS it copies | test | pytest, this cut |
 | DC7 a lighter frame is allowed and untried | conv at typical, both ranges, to its end or to a recorded stop | shown: the sequencer replayed, the drivers bridged, the logic event-driven; stops at typical 375.4 us (high range) and 139.2 us (low range) with the kit's models; the stand-in's frame ran whole (design notes, section 11) | extracted; stand-in | conv and make standin, this cut |
 | DC8 figures differ between documents, no datasheet | the datasheet as the one home of the figures | not yet shown: the datasheet is listed in pending | | |
+| DC8 (bench conditions) | README, sections 4 and 6 | stated: VRST, VSAT and VTH each through 1 kOhm with 2 pF; the ramp's k-th step VRST + k x 15.625 mV at (267.5 + k) T | | none: documents only |
 
 ## 5. Review of the revised plan
 
