@@ -50,6 +50,14 @@ FRAME_END = posedge(344)
 EDGE = 20e-9
 TSTEP = "0.5u"
 
+# The frame's run is bounded by a count of accepted timepoints, so that whether it
+# ends does not depend on the machine's speed or load: a whole frame at 10 nA took
+# 59,350 and a packet clock about 600, so a full-scale frame stays below 100,000.
+FRAME_TIMEPOINTS = 200000
+# Wall-clock guard of the frame's run, only against a run hung inside one step; the
+# count above ends a run that is still stepping.
+FRAME_HANG_S = 3 * 3600
+
 # Phases of the frame for the timepoint count: name, first and last posedge
 PHASES = (("reset", 0, 4), ("stage1", 4, 261), ("shift1", 261, 268),
           ("stage2", 268, 333), ("shift2", 333, 344))
@@ -437,6 +445,7 @@ def deck(corner, high_range, skim_code, packet_code, drivers, signal, nodeset=""
 .control
 set num_threads=1
 save v(dout) v(xcore.vout) v(vskp) v(pk) v(dec) vvdda#branch vvddd#branch vbias#branch
+stop after {FRAME_TIMEPOINTS}
 tran {TSTEP} {FRAME_END:.9g}
 rusage trantime traniter tranpoints tranaccepted tranrejected
 let frame_reached = time[length(time) - 1]
@@ -472,12 +481,24 @@ def run_frame(corner, high_range, workdir, skim_code, packet_code, drivers, sign
     deck_path.write_text(deck(corner, high_range, skim_code, packet_code, drivers, signal, nodeset))
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
-        log, failure = simulate.ngspice(deck_path), None
+        log, failure = simulate.ngspice(deck_path, FRAME_HANG_S), None
     except simulate.SimulationError as error:
         log, failure = error.output, error
     if TRANSIENT_OP.search(log):
         raise simulate.SimulationError(f"the frame's operating point fell back to a transient; see {deck_path}")
     return log, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before, failure
+
+
+def frame_short(reached, timepoints):
+    """Why a frame that ngspice ended without an error did not reach its end, or
+    None for a whole frame."""
+    if not (math.isfinite(reached) and math.isfinite(timepoints)):
+        raise spicelog.LogError(f"frame end {reached} or timepoints {timepoints} is not a number")
+    if reached >= FRAME_END - EDGE:
+        return None
+    if timepoints >= FRAME_TIMEPOINTS:
+        return f"the frame reached its limit of {FRAME_TIMEPOINTS} timepoints at {reached * 1e6:.1f} us"
+    return f"the frame ended at {reached * 1e6:.1f} us, before its end at {FRAME_END * 1e6:.1f} us"
 
 
 def line_cycles(events_text):
@@ -560,6 +581,8 @@ def convert(corner, high_range, workdir, signal=None):
     figures["frame_reached_clock"] = (reached - posedge(0)) / T
     figures.update(spicelog.require(
         measured, ["timepoints"] + [f"timepoints_{name}" for name, _, _ in PHASES]))
+    if failure is None:
+        failure = frame_short(reached, figures["timepoints"])
     parts, estimated = power(corner, workdir, drivers, logic, events_text)
     if failure is not None:
         raise FrameStopped(failure, figures, parts)

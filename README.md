@@ -261,7 +261,9 @@ operating point on the scratch models gives as `.nodeset`. It prints code, error
 the packets the DAC took, power_uw with each part (cell VDDA, cell VDDD, the logic from
 its transistor run, 1/256 of the bias block and of the drivers), the model's code and
 match_lsb, its CPU time and its timepoints phase by phase. A frame that stops prints
-where, and its power completed by estimates with the prefix `standin_`.
+where, and its power completed by estimates with the prefix `standin_`. The frame's run
+is bounded by a count, 200,000 accepted timepoints, not by seconds; a frame cut there
+fails as a stop.
 
 The model bench `model` (`scripts/model.py`) makes the same block runs, then runs the
 model (`model/nyalux_model.sv`, `model/model_bench.sv`) for inl_lsb, dnl_lsb from the full
