@@ -52,7 +52,7 @@ TSTEP = "0.5u"
 
 # The frame's run is bounded by a count of accepted timepoints, so that whether it
 # ends does not depend on the machine's speed or load: a whole frame at 10 nA took
-# 59,350 and a packet clock about 600, so a full-scale frame stays below 100,000.
+# 59,350 and a packet clock about 600, so a full-scale frame should take about 75,000.
 FRAME_TIMEPOINTS = 200000
 # Wall-clock guard of the frame's run, only against a run hung inside one step; the
 # count above ends a run that is still stepping.

@@ -54,7 +54,7 @@ are part of the machine image; pytest is installed by the Makefile when it is mi
 | command | what it does |
 |---|---|
 | `make conv` | the main job: the model's block runs with the skimming and packet trims, then one whole transistor conversion of 10 nA in the high range at the typical corner, read from DOUT, with its power by part and the model's code at the same corner. With the kit's models the frame stops on the timestep stall (section 6) and the bench prints what it reached; about 5 CPU-minutes |
-| `make test` | builds the sequencer and the drawn blocks' GDS, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, runs the stand-in's whole frame (about 25 CPU-minutes) beside it, and prints `signoff/pending` |
+| `make test` | builds the sequencer and the drawn blocks' GDS, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, runs the stand-in's whole frame (17 to 31 CPU-minutes, by the machine) beside it, and prints `signoff/pending` |
 
 Longer runs outside CI, whose results are recorded here: `make standin-all` (the
 stand-in at every corner and range), `make model-records` (the model's DNL at 256 hits a
@@ -89,7 +89,8 @@ extracted) ran the same frame at typical, high range, 10 nA to its end: code 190
 (N = 29, L = 47) against 1983.5 from the transfer formula, error 4.06 %, the counter's
 N equal to the 29 packets the DAC took; power 1.61 uW (cell VDDA 1.589, cell VDDD
 0.0002, logic 0.005, bias share 0.002, driver share 0.017 uW) against the 1.5 uW row;
-59,350 timepoints, 16.8 and 19.7 CPU-minutes in two runs (`make standin`, this cut), against
+59,350 timepoints, 16.8 and 19.7 CPU-minutes in two runs (`make standin`, this cut), and
+31.0 CPU-minutes for the same 59,350 on a slower machine (CI run of commit c2eb957), against
 the 10-minute aim (FC2, pending). The model at the same corner, on block runs made
 inside the same bench, read 1903 too: standin_match_lsb = 0. At 19 nA (a project figure)
 the stand-in stopped too, at clock 240 (2911.8 us); its power from the clocks it reached,
@@ -98,7 +99,9 @@ of this cut stopped the frame at slow at clock 54 (high range) and 18 (low range
 fast the bench stopped before the frame, in its short transistor run of the counter.
 The whole CI run (`.ci/run` on a fresh clone of commit 36769af, green: caps, cmp and ctia
 SIGNOFF PASS, nyalux SIGNOFF OPEN, the stand-in's frame passed) took 107.3 CPU-minutes
-and 17.5 minutes on 8 cores.
+and 17.5 minutes on 8 cores. The same run of commit c2eb957, with the same figures, took
+213.7 CPU-minutes and 41.6 minutes on 8 cores of a slower machine, above the 180
+CPU-minute budget (pending, budget_ci_cost).
 
 **Model**, `signoff sim signoff/nyalux.toml model --corner CORNER` on this cut (block
 runs with the CTIA, array and comparator extracted, then the SystemVerilog model in

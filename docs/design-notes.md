@@ -222,6 +222,7 @@ it (six runs, 11 to 20 CPU-minutes each).
 | A 50 ns maximum step (about half the CPU: 291-358 s a run against 808 s at typical, high range) stopped at typical in both ranges (109.25 us high, 97.13 us low) | The timestep stall (section 6) at the packet's edges | Not kept |
 | A shorter timeline (reset to clock 1.5, a two-clock precharge at twice the current, the packet at clock 4; about 30 % fewer points) stopped at node HIR | The timestep stall (section 6) at the packet's closing edge, typical, both ranges (115.15 us high, 54.6 us low): any change of the trajectory moves where it strikes | Not kept; the bench keeps its timeline. The cut is taken elsewhere: the conversion's skimming trim leaves out the two VDDSK runs it does not use, and the comparator's mismatch rows take 3 samples a corner in place of 4 |
 | The packet bench still cost about 110 CPU-minutes over its six runs | As above | Each run starts from the operating point in reset (three clocks earlier), the four-packet run leaves out the slice without packets, and three phase-shifted sinusoids on 1 pF, connected to nothing in the circuit, hold the step near 15 ns from 0.5 us before each packet's opening edge to 2 us after its closing edge; elsewhere the step follows the circuit up to 200 ns. 23.2 CPU-minutes over the six runs, every row within 0.004 points of the old bench, and within 0.001 points of the same bench at reltol 1e-5 (typical, high range). Pacing only 1.5 us about each edge moved four packets by 0.017 points; a single-phase pacer rejected 591 steps a window against 66 for three phases. Five versions stalled at node HIR, each at another place (60.7 to 121.4 us), which any change of the trajectory moves; the kept one passed all six |
+| The stand-in's whole frame was killed by the 30-minute wall-clock guard of every ngspice run, and CI failed with the design unchanged (1800 CPU-seconds alone, then 1862.8 s for the whole frame, against 1008-1182 s where it was recorded) | The run's end depended on the machine's speed and load, and this machine took 31 ms a timepoint against 17-20 | The frame is bounded by 200,000 accepted timepoints (`stop after`), about three times a whole frame at 10 nA; a frame cut there fails as a stop, and a 3-hour wall guard is left only against a run hung inside one step. CI green on commit c2eb957 |
 
 ## 11. A frame that runs
 

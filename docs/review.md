@@ -27,7 +27,7 @@ unless the row says otherwise. A finding whose run has not been made says so.
 | DR7 CTIA budget | ctia_op: gm and output branch; detnode with the comparator as load | gm 3.43 uS, branch 44.4 nA, gain 82.2 dB at typical; detnode 0.149 / 0.242 mV (high / low) | extracted | ctia_op and detnode, CI run of 4d87d6f |
 | DR8 power count | conv: cell VDDA and VDDD, the logic, 1/256 of the bias block and of the column drivers, each printed | 1.61 uW at 10 nA, high range (cell VDDA 1.589 uW); the kit's models stop the frame | stand-in | make standin, this cut |
 | DR9 noise arithmetic | the model's SNR with each noise part, rms code about the mean of seeded frames with q/sqrt(12) added | 76.0 dB at typical, high range (row 72, stretch 77 missed); parts in LSB: quantization 0.289, bolometer 0.101, skimming 0.230, CTIA 0.392, DAC 0.032, each an estimate from .noise | model | model, typical, this cut |
-| DR10 CI time | conv and the stand-in print timepoints and CPU time; the CI run's user time | a whole frame takes 16 to 20 CPU-minutes on the stand-in; the packet bench 23 CPU-minutes over its six runs (was about 110); the whole CI run 107.3 CPU-minutes and 17.5 minutes on 8 cores (commit 36769af) | stand-in; extracted | make standin and packet; .ci/run on a fresh clone of this cut |
+| DR10 CI time | conv and the stand-in print timepoints and CPU time; the CI run's user time | a whole frame takes 16 to 20 CPU-minutes on the stand-in; the packet bench 23 CPU-minutes over its six runs (was about 110); the whole CI run 107.3 CPU-minutes and 17.5 minutes on 8 cores (commit 36769af); on a slower machine the same run 213.7 CPU-minutes and 41.6 minutes (commit c2eb957), the stand-in's frame 31.0 of them, above the 180 budget | stand-in; extracted | make standin and packet; .ci/run on a fresh clone of this cut |
 | DR11 VTH during reset | conv's stage-1 decisions at 10 nA; the frame's event times | VTH stays on VRST until 4.0 T and RST falls at 3.5 T in the RTL; packets every 8-9 clocks at 10 nA in the stand-in's frame | test; stand-in | test_sequencer_frame; make standin, this cut |
 
 ## 3. Review of the first cut
