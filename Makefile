@@ -3,6 +3,8 @@
 # ============================================================================
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+# The kit's stock OpenROAD flow, for the sequencer's flow bench (scripts/logic_flow.py)
+export FLOW_HOME ?= /opt/orfs/flow
 BUILD   := build
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -14,8 +16,9 @@ all: rtl lint
 # Tools the project imports
 deps:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
-	@for tool in ngspice iverilog verilator openvaf $(SIGNOFF); do \
+	@for tool in ngspice iverilog verilator openvaf yosys openroad $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "no OpenROAD flow at FLOW_HOME=$(FLOW_HOME)"; exit 1; }
 
 # Sequencer
 rtl: $(BUILD)/rtl/nyalux_seq.vvp
@@ -51,8 +54,9 @@ conv: deps all
 # Stand-in for the whole conversion while ngspice cannot finish a frame with the
 # kit's models: the conv bench itself, through signoff sim, on a scratch copy of the
 # models with impact ionisation off. It signs nothing (scripts/conv_standin.py says
-# why). standin: one whole frame at typical, high range (CI runs it); standin-all:
-# every corner and range, outside CI, results recorded in the datasheet.
+# why). Both are outside CI, whose budget a frame of 17 to 35 CPU-minutes does not
+# fit; their results are recorded in the README. standin: one whole frame at
+# typical, high range; standin-all: every corner and range.
 standin: deps all layout
 	$(PYTHON) scripts/conv_standin.py --corner typical --hirange 1 --out $(BUILD)/standin
 
@@ -105,10 +109,9 @@ crossed: deps all layout
 	done; exit $$status
 
 # Tests and sign-off
-# The sign-off and the stand-in's head of the frame run side by side; the pending
-# list is printed last.
+# The unit tests and the sign-off run side by side; the pending list is printed last.
 test: deps all layout
-	$(MAKE) -j2 pytest signoff standin
+	$(MAKE) -j2 pytest signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 pytest:

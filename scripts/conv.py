@@ -195,6 +195,8 @@ def drivers_text(drivers):
 
 DRIVER_PERIOD = 2e-6
 DRIVER_START = 0.2e-6
+# about twenty times the 1,520 accepted timepoints the drivers' run takes at each corner
+DRIVER_TIMEPOINTS = 30000
 
 DRIVER_DECK = """* conv: column and row drivers at their lines, transistor level
 .include {header}
@@ -208,6 +210,7 @@ Vin      in      0 pulse(0 {vddd} {start} 2n 2n {half} {period})
 
 .control
 set num_threads=1
+{bound}
 tran 0.5n {stop} 0 5n
 {measures}
 .endc
@@ -245,7 +248,8 @@ def driver_deck(corner):
     return DRIVER_DECK.format(header=corner["header"], netlist=corner["netlist"], vddd=vddd,
                               start=DRIVER_START, half=DRIVER_PERIOD / 2 - 2e-9,
                               period=DRIVER_PERIOD, stop=DRIVER_START + 2.2 * DRIVER_PERIOD,
-                              drivers="\n".join(parts), measures="\n".join(measures))
+                              drivers="\n".join(parts), measures="\n".join(measures),
+                              bound=simulate.tran_bound(DRIVER_TIMEPOINTS))
 
 
 def driver_figures(measured, corner):
@@ -281,7 +285,7 @@ def driver_figures(measured, corner):
 def characterise_drivers(corner, workdir):
     deck_path = workdir / "drivers.sp"
     deck_path.write_text(driver_deck(corner))
-    return driver_figures(spicelog.read_figures(simulate.ngspice(deck_path, 600)), corner)
+    return driver_figures(spicelog.read_figures(simulate.ngspice(deck_path)), corner)
 
 
 # ----------------------------------------------------------------------------
@@ -337,7 +341,7 @@ def solve_start(corner, high_range, workdir, skim_code, packet_code, drivers, si
                    signal)
     deck_path = workdir / "start" / "start.sp"
     deck_path.write_text(START_DECK.format(circuit=text))
-    log = simulate.ngspice(deck_path, 600)
+    log = simulate.ngspice(deck_path)
     if TRANSIENT_OP.search(log):
         raise simulate.SimulationError(f"the scratch operating point fell back to a transient; see {deck_path}")
     return start_nodes((workdir / "start" / "start_nodes.txt").read_text())
@@ -445,7 +449,7 @@ def deck(corner, high_range, skim_code, packet_code, drivers, signal, nodeset=""
 .control
 set num_threads=1
 save v(dout) v(xcore.vout) v(vskp) v(pk) v(dec) vvdda#branch vvddd#branch vbias#branch
-stop after {FRAME_TIMEPOINTS}
+{simulate.tran_bound(FRAME_TIMEPOINTS)}
 tran {TSTEP} {FRAME_END:.9g}
 rusage trantime traniter tranpoints tranaccepted tranrejected
 let frame_reached = time[length(time) - 1]

@@ -27,6 +27,8 @@ ONE_CLOCKS = (4, 8)
 SHIFT_WINDOW = (8, 11)
 QUIET_CLOCK = 12
 LOGIC_CLOCKS = 13
+# about twenty times the 1,210 to 1,340 accepted timepoints of the logic's run
+LOGIC_TIMEPOINTS = 30000
 EDGE = 5e-9
 
 LOGIC_DECK = """* conv: the pixel's logic at transistor level, energy by clock
@@ -46,6 +48,7 @@ Cdout    dout    0 20f
 
 .control
 set num_threads=1
+{bound}
 tran 10n {stop} 0 1u
 {measures}
 .endc
@@ -91,7 +94,8 @@ def logic_deck(corner, period):
                          for name, (first, last) in windows.items())
     measures += f"\nmeas tran dout_end find v(dout) at={(LOGIC_CLOCKS - 0.5) * period:.9g}"
     return LOGIC_DECK.format(header=corner["header"], netlist=corner["netlist"], vddd=vddd,
-                             sources=sources, stop=f"{LOGIC_CLOCKS * period:.9g}", measures=measures)
+                             sources=sources, stop=f"{LOGIC_CLOCKS * period:.9g}", measures=measures,
+                             bound=simulate.tran_bound(LOGIC_TIMEPOINTS))
 
 
 def logic_energies(measured, corner, period):
@@ -116,7 +120,7 @@ def logic_energies(measured, corner, period):
 def characterise_logic(corner, workdir, period):
     deck_path = workdir / "logic.sp"
     deck_path.write_text(logic_deck(corner, period))
-    log = simulate.ngspice(deck_path, 900)
+    log = simulate.ngspice(deck_path)
     return logic_energies(spicelog.read_figures(log), corner, period)
 
 

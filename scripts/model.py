@@ -27,10 +27,11 @@ BINARY = "model_bench.vvp"
 DNL_HITS = 16
 SNR_FRAMES = 400
 
-# Time-outs in seconds; at the records above the bench takes about 12 CPU-seconds
-COMPILE_TIMEOUT = 60
-BENCH_TIMEOUT = 120
-CODE_TIMEOUT = 30
+# The model bench is bounded by its own count of frames and hits; these guards
+# only stop a hung Icarus run, which then fails
+COMPILE_TIMEOUT = simulate.HANG_GUARD_S
+BENCH_TIMEOUT = simulate.HANG_GUARD_S
+CODE_TIMEOUT = simulate.HANG_GUARD_S
 
 # Figures of every range, and of the high range alone
 FIGURES = ("packet_trim_code", "packet_trim_error_lsb", "packet_code", "skim_code",

@@ -41,8 +41,11 @@ SIGNALS = {1: {"low": 1e-9, "mid": 10e-9, "high": 19e-9},
 C_NOMINAL = {1: 1e-12, 0: 0.25e-12}
 BOLTZMANN = 1.380649e-23
 
-# Time-outs in seconds, several times a slow corner's run
-TIMEOUT = 300
+# Each transient is bounded by a count of accepted timepoints, about twenty times
+# what it takes (a packet run 700 to 900, the threshold search about 2,900, at the
+# three corners); the wall-clock guard is simulate's, against a hung run only
+PACKET_TIMEPOINTS = 20000
+THRESHOLD_TIMEPOINTS = 60000
 
 # Lines that void a run beside those simulate.ngspice refuses: a failed
 # operating point, or one that ngspice took from a transient instead
@@ -175,6 +178,7 @@ alterparam tpk = {tpk:.9g}
 alterparam tpkoff = {tpkoff:.9g}
 alterparam tcal = {tcal:.9g}
 reset
+{bound}
 tran 0.1u {tstop:.9g} 0 1u
 wrdata {data} v(vout) v(s)
 """
@@ -219,6 +223,7 @@ rfirst    ramp1    0        1e12
 
 .control
 set num_threads=1
+{bound}
 tran 0.1u {stop:.9g} 0 1u
 wrdata {data} v(vout) v(vth) v(dec)
 .endc
@@ -374,7 +379,7 @@ def run_deck(workdir, name, text):
     deck = (pathlib.Path(workdir) / name).resolve()
     deck.write_text(text)
     try:
-        log = simulate.ngspice(deck, TIMEOUT)
+        log = simulate.ngspice(deck)
     except simulate.SimulationError as failure:
         raise ParameterError(str(failure)) from None
     check_log(log, deck.with_suffix(".log"))
@@ -431,7 +436,8 @@ PACE = (("tpk", 240), ("tpkoff", 240))
 
 
 def packet_deck(corner, high_range, skim_code, runs, reltol=1e-4):
-    text = "".join(PACKET_RUN.format(data=f"params_packet_{name}.txt", **run)
+    text = "".join(PACKET_RUN.format(data=f"params_packet_{name}.txt",
+                                     bound=simulate.tran_bound(PACKET_TIMEPOINTS), **run)
                    for name, run in runs.items())
     pace = " ".join(f"{{{edge} + {delay}n}} 0" for edge, length in PACE
                     for delay in range(0, length + 1, 20))
@@ -762,7 +768,8 @@ def threshold_deck(corner, high_range, skim_code, capacitance, data="params_thre
         moves=pwl(moves), base=pwl(base), decision=corner["vddd"] / 2,
         gate_top=gate(start_of("ramp64")), gate_first=gate(start_of("ramp1")),
         step_mid=pwl(steps["mid"]), step_top=pwl(steps["ramp64"]),
-        step_first=pwl(steps["ramp1"]), stop=stop, data=data)
+        step_first=pwl(steps["ramp1"]), stop=stop, data=data,
+        bound=simulate.tran_bound(THRESHOLD_TIMEPOINTS))
 
 
 def threshold_figures(path, vddd):

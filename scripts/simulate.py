@@ -10,9 +10,19 @@ import subprocess
 
 import spicelog
 
-# Time-outs in seconds
-NGSPICE_TIMEOUT = 1800
-TOOL_TIMEOUT = 300
+# A run's length is bounded by its own count: a transient by 'stop after N' accepted
+# timepoints (TRAN_BOUND gives the line), a model bench by its frames. The wall-clock
+# time-out is only a guard against a process hung inside one step; it is far above
+# any run's length on a slow machine, and when it fires the run fails.
+HANG_GUARD_S = 3600
+NGSPICE_TIMEOUT = HANG_GUARD_S
+TOOL_TIMEOUT = HANG_GUARD_S
+
+
+def tran_bound(timepoints):
+    """The control line that ends the next transient after `timepoints` accepted
+    timepoints; ngspice spends it on that run, so it precedes every tran."""
+    return f"stop after {int(timepoints)}"
 
 
 class SimulationError(RuntimeError):
@@ -50,7 +60,11 @@ def ngspice(deck_path, timeout=NGSPICE_TIMEOUT, env=None):
         log_path.write_text(failure.output + f"\n{failure}\n")
         raise SimulationError(f"{failure}; see {log_path}", failure.output) from None
     log_path.write_text(log)
+    bound = spicelog.bound_reached(log)
+    if bound is not None:
+        raise SimulationError(f"ngspice: a transient reached its bound of {bound} timepoints "
+                              f"before its stop time; see {log_path}", log)
     fatal = spicelog.fatal_lines(log)
     if fatal:
-        raise SimulationError(f"ngspice: {fatal[0]}; see {log_path}")
+        raise SimulationError(f"ngspice: {fatal[0]}; see {log_path}", log)
     return log

@@ -32,7 +32,10 @@ V_DETCOM = V_RST - 0.4
 PACKET_TRIM = 8
 VDDSK_OFFSET = 0.010
 CAL_CURRENT = 2e-9
-TIMEOUT = 600
+# Each slope run is bounded by a count of accepted timepoints, about twenty times
+# the 84 it takes; the wall-clock time-out only guards against a hung run
+RUN_TIMEPOINTS = 2000
+TIMEOUT = simulate.HANG_GUARD_S
 
 # Slope window; 5 nA moves VOUT 0.25 V by its end, inside the output range
 T_RELEASE = 5e-6
@@ -45,7 +48,7 @@ SLOPE = re.compile(r"^slope_(trial|cal|vddsk_hi|vddsk_lo)_code_(\d+)\s*=\s*(\S+)
 # is not the pixel's, so that start fails the run like an error.
 FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted"
                    r"|no convergence|run simulation\(s\) aborted|source stepping failed"
-                   r"|transient op\b", re.I)
+                   r"|transient op\b|tran simulation interrupted", re.I)
 
 DECK = """skimming trim on the pixel's analog path
 * ============================================================
@@ -136,6 +139,7 @@ end
 """
 
 SLOPE_RUN = """reset
+{bound}
 tran 0.1u {end} 0 1u
 meas tran vstart find v(vout) at={start}
 meas tran vstop find v(vout) at={stop}
@@ -146,7 +150,8 @@ echo "slope_{name}_code_$&{code} = $&slope"
 
 def slope_run(name, code, indent, window):
     """One run at the current code, printing VOUT's slope over the window."""
-    text = SLOPE_RUN.format(name=name, code=code, **window)
+    text = SLOPE_RUN.format(name=name, code=code, bound=simulate.tran_bound(RUN_TIMEPOINTS),
+                            **window)
     return "\n".join(indent + line for line in text.splitlines())
 
 

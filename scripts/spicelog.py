@@ -51,7 +51,18 @@ def failed_measures(text):
 # the sequencer's inputs change only at fixed digital event times, so these are
 # not fatal. Every other error is.
 BENIGN = re.compile(r"time reversal .* in Icarus Shim VPI")
-FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted", re.I)
+# A transient that 'stop after N' ended before its stop time is cut short: every
+# transient the project writes is bounded by such a count of accepted timepoints.
+FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted"
+                   r"|tran simulation interrupted", re.I)
+BOUND = re.compile(r"condition met: stop\s+after\s+(\d+)")
+
+
+def bound_reached(text):
+    """The count of accepted timepoints at which a transient of the log was cut
+    short by its 'stop after' bound, or None."""
+    match = BOUND.search(text)
+    return int(match.group(1)) if match else None
 
 
 def fatal_lines(text):

@@ -522,7 +522,7 @@ def test_failed_operating_point_fails():
 
 
 def test_failed_or_timed_out_run_fails(tmp_path, monkeypatch):
-    def timed_out(deck, timeout):
+    def timed_out(deck, timeout=simulate.HANG_GUARD_S):
         raise simulate.SimulationError(f"ngspice timed out after {timeout:g} s")
 
     monkeypatch.setattr(simulate, "ngspice", timed_out)
@@ -537,7 +537,7 @@ def test_ngspice_error_fails(tmp_path):
 
 
 def test_stall_in_a_run_fails(tmp_path, monkeypatch):
-    def stalled(deck, timeout):
+    def stalled(deck, timeout=simulate.HANG_GUARD_S):
         raise simulate.SimulationError("ngspice: doAnalyses: TRAN:  Timestep too small")
 
     monkeypatch.setattr(simulate, "ngspice", stalled)

@@ -48,16 +48,17 @@ shared by a column.
 ## 2. Quick start
 
 Two commands do all set-up on a fresh machine of this project's kind (ngspice with
-d_cosim, Icarus Verilog, Verilator, `openvaf`, KLayout and the IHP kit under `PDK_ROOT`
-are part of the machine image; pytest is installed by the Makefile when it is missing).
+d_cosim, Icarus Verilog, Verilator, `openvaf`, KLayout, Yosys, OpenROAD with its stock
+flow under `FLOW_HOME` and the IHP kit under `PDK_ROOT` are part of the machine image; pytest is installed by the Makefile when it is missing).
 
 | command | what it does |
 |---|---|
 | `make conv` | the main job: the model's block runs with the skimming and packet trims, then one whole transistor conversion of 10 nA in the high range at the typical corner, read from DOUT, with its power by part and the model's code at the same corner. With the kit's models the frame stops on the timestep stall (section 6) and the bench prints what it reached; about 5 CPU-minutes |
-| `make test` | builds the sequencer and the drawn blocks' GDS, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, runs the stand-in's whole frame (17 to 31 CPU-minutes, by the machine) beside it, and prints `signoff/pending` |
+| `make test` | builds the sequencer and the drawn blocks' GDS, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-Longer runs outside CI, whose results are recorded here: `make standin-all` (the
-stand-in at every corner and range), `make model-records` (the model's DNL at 256 hits a
+Longer runs outside CI, whose results are recorded here: `make standin` (the stand-in's
+whole frame at typical, high range, 17 to 35 CPU-minutes by the machine) and
+`make standin-all` (the stand-in at every corner and range), `make model-records` (the model's DNL at 256 hits a
 code, SNR over 10,000 frames and the transfer curve over every code), and
 `signoff sim benches/crossed.toml BENCH --corner NAME` (each block's shortest bench at
 the crossed corners of the specification's ranges; the locked corners stay as they are).
@@ -122,6 +123,34 @@ bolometer 0.101, skimming 0.230, CTIA 0.392, DAC 0.032. The CTIA's part is the i
 pair's flicker noise below 100 Hz turned into current by the 10 MOhm detector; it and
 the skimming part exceed the architecture's budgets (0.02 and 0.08 LSB), so the SNR
 meets its row and misses its stretch.
+
+**Sequencer**, `signoff sim signoff/nyalux.toml logic_tb` and `logic_flow` on this cut:
+
+| row | figure | limit | result | run |
+|---|---|---|---|---|
+| logic_bench | logic_tb.failures | 0 | 0 over 13 frames and 11 conversions | Icarus, 4 CPU-seconds |
+| logic_reset | logic_tb.reset_unknowns | 0 | 0 | Icarus |
+| logic_setup | logic_flow.setup_slack_ns, worst of slow and fast, 5 % derate | >= 0 | +2420.381 ns (slow; the release of RST_N) | routed, 3.5 CPU-minutes |
+| logic_hold | logic_flow.hold_slack_ns, worst of slow and fast, 5 % derate | >= 0 | +0.112 ns (fast; the CMP gate's enable) | routed |
+| logic_route | logic_flow.violations | 0 | 0 (router 0, antenna nets 0) | routed |
+
+`benches/logic_tb.sv` runs the sequencer RTL with an event-driven pixel built from the
+model's equations: every output against the frame map clock by clock and half by half,
+each edge on its own clock edge, each gated strobe half a clock wide with no glitch,
+T_INT 256 clocks, FRAME once a frame; 11 whole conversions read MSB first from the shifted
+bits and compared with the model's closed-form code (0 to 20 nA low, 0 to 80 nA high;
+21, 30 and 80 nA read 4011, 5730 and 8177, rising, with N saturated at 127 and shifted
+out before the stage-2 clear); and the reset test, with RST_N unknown at power-up, held,
+and released at each clock edge and mid-clock in each half, counting every unknown
+output. Its parameters are typical figures typed in the bench, not the block runs'.
+`scripts/logic_flow.py` takes the RTL through the kit's stock OpenROAD flow
+(`flow/nyalux_seq/`, ihp-sg13g2, 171 cells on a 140 x 140 um die), then times the routed
+design with the flow's parasitics at the platform's slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty, one corner a session, with a 5 % derate, including enable checks of the
+four gated strobes, which the stock tools do not infer at output ports
+(`flow/nyalux_seq/strobe_checks.tcl`). The platform has no slow view at -20 C and one RC
+corner (pending, logic_cold_corner and logic_rc_corner). KLayout DRC and LVS of the
+sequencer's GDS and a gate-level simulation of its routed netlist were not run.
 
 **Pixel rows**, from a CI run of this cut (`.ci/run` on a fresh clone of commit 4a57efb,
 `signoff run signoff/nyalux.toml`; CTIA, array and comparator extracted, the rest
@@ -266,7 +295,10 @@ its transistor run, 1/256 of the bias block and of the drivers), the model's cod
 match_lsb, its CPU time and its timepoints phase by phase. A frame that stops prints
 where, and its power completed by estimates with the prefix `standin_`. The frame's run
 is bounded by a count, 200,000 accepted timepoints, not by seconds; a frame cut there
-fails as a stop.
+fails as a stop. Every other transient that the scripts write is bounded the same way,
+at about twenty times the accepted timepoints it takes (`stop after` before each
+`tran`), and a run cut there fails; the wall-clock time-out of every simulator run the
+scripts start is only a guard against a hung process (an hour; three for the frame).
 
 The model bench `model` (`scripts/model.py`) makes the same block runs, then runs the
 model (`model/nyalux_model.sv`, `model/model_bench.sv`) for inl_lsb, dnl_lsb from the full
@@ -294,17 +326,20 @@ section 4).
 sets swimpact = 0 on every MOS card of the copy and runs the conv bench itself through
 `signoff sim`, with the bench's header pointed at the copy. It signs nothing: its
 figures are printed with the prefix `standin_` and no row reads them. Impact ionisation
-at the pixel's biases multiplies a drain current by less than about 1e-4. CI runs the
-whole frame at typical in the high range (`make standin`); it passes when its code is
-within 10 % of the formula and the counter read as many packets as the DAC took, a miss
-passes CI only while `signoff/pending` lists it (`standin_frame`), and a pass while it
+at the pixel's biases multiplies a drain current by less than about 1e-4. `make standin`
+runs the whole frame at typical in the high range, outside CI, whose budget its 17 to
+35 CPU-minutes do not fit (design review, RV4: a frame at most 10 CPU-minutes); it passes
+when its code is within 10 % of the formula and the counter read as many packets as the
+DAC took, a miss passes only while `signoff/pending` lists it (`standin_frame`), and a pass while it
 is listed fails, so the list stays true. The scratch copy removes the avalanche that
 makes a diverged attempt fatal, not the diverged attempts themselves (design notes).
 
 The frame's event times are checked by `tests/test_sequencer_frame.py`, which runs the
 sequencer RTL in Icarus through `benches/seq_events.sv`.
 
-Planted faults: `tests/faults/ls_up_strong_loads.patch` gives ls_up's cross-coupled
+Planted faults: `tests/faults/seq_int_end_late.patch` types the sequencer's IntEnd
+one clock late, so T_INT becomes 257 clocks, and the sequencer bench (logic_bench)
+catches it; `tests/faults/ls_up_strong_loads.patch` gives ls_up's cross-coupled
 loads the size of the counter's DOUT driver PMOS, so the 1.2 V pull-downs can no longer overpower
 them, and the shifter swing row (dr2_shifter_swing) catches it;
 `tests/faults/caps_centroid_unit_swapped.patch` types one C_INT unit of the
