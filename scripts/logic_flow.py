@@ -144,6 +144,20 @@ def run(command, log, cwd, env):
     return pathlib.Path(log).read_text(errors="replace")
 
 
+# Variables by which a make that started this run (make test) passes its job flags
+# down; the stock flow's makefile is not written for parallel targets (under -j2 it
+# missed 2_1_floorplan.sdc), so the flow starts as a make of its own
+MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEFILES", "MAKEOVERRIDES")
+
+
+def flow_environment(environ):
+    """The flow's environment: the caller's, less make's job flags, with a short
+    TMPDIR, as abc hangs with a long one."""
+    env = {name: value for name, value in environ.items() if name not in MAKE_VARIABLES}
+    env["TMPDIR"] = "/tmp"
+    return env
+
+
 def existing(path):
     if not path.is_file():
         raise FlowError(f"missing {path}")
@@ -166,8 +180,7 @@ def main():
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
 
-    # abc hangs with a long TMPDIR
-    env = dict(os.environ, TMPDIR="/tmp")
+    env = flow_environment(os.environ)
     make = ["make", "-f", str(pathlib.Path(flow_home) / "Makefile"),
             f"DESIGN_CONFIG={DESIGN / 'config.mk'}", f"WORK_HOME={work}",
             f"NUM_CORES={CORES}"]

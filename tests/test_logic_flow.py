@@ -192,3 +192,10 @@ def test_no_flow_fails(tmp_path):
     assert result.returncode != 0
     assert "FLOW_HOME" in result.stderr
     assert result.stdout == ""
+
+
+def test_the_flow_starts_as_a_make_of_its_own():
+    env = logic_flow.flow_environment({"MAKEFLAGS": " -j2 --jobserver-auth=fifo:/tmp/x",
+                                       "MAKELEVEL": "1", "MFLAGS": "-j2",
+                                       "PATH": "/usr/bin", "TMPDIR": "/a/long/folder"})
+    assert env == {"PATH": "/usr/bin", "TMPDIR": "/tmp"}

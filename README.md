@@ -90,9 +90,11 @@ extracted) ran the same frame at typical, high range, 10 nA to its end: code 190
 (N = 29, L = 47) against 1983.5 from the transfer formula, error 4.06 %, the counter's
 N equal to the 29 packets the DAC took; power 1.61 uW (cell VDDA 1.589, cell VDDD
 0.0002, logic 0.005, bias share 0.002, driver share 0.017 uW) against the 1.5 uW row;
-59,350 timepoints, 16.8 and 19.7 CPU-minutes in two runs (`make standin`, this cut), and
-31.0 CPU-minutes for the same 59,350 on a slower machine (CI run of commit c2eb957), against
-the 10-minute aim (FC2, pending). The model at the same corner, on block runs made
+59,350 timepoints, 16.8 and 19.7 CPU-minutes in two runs on a faster machine (`make
+standin`, earlier cuts of the same circuit), 31.0 CPU-minutes for the same 59,350 on a
+slower machine (CI run of commit c2eb957), and 26.0 for the frame (29.1 for the whole
+bench) on that slower machine in `make standin` on this cut, with the same code, against
+the 10-minute aim (FC2, pending); so the stand-in's frame runs outside CI. The model at the same corner, on block runs made
 inside the same bench, read 1903 too: standin_match_lsb = 0. At 19 nA (a project figure)
 the stand-in stopped too, at clock 240 (2911.8 us); its power from the clocks it reached,
 completed by estimates, is 1.89 uW (cell VDDA 1.863 uW). With the kit's models the CI run
@@ -102,7 +104,14 @@ The whole CI run (`.ci/run` on a fresh clone of commit 36769af, green: caps, cmp
 SIGNOFF PASS, nyalux SIGNOFF OPEN, the stand-in's frame passed) took 107.3 CPU-minutes
 and 17.5 minutes on 8 cores. The same run of commit c2eb957, with the same figures, took
 213.7 CPU-minutes and 41.6 minutes on 8 cores of a slower machine, above the 180
-CPU-minute budget (pending, budget_ci_cost).
+CPU-minute budget. With the stand-in's frame out of CI and the sequencer's two benches
+in, the CI run of commit d3479e3 on that slower machine took 161.3 CPU-minutes (user and
+system) and 23.8 minutes on 8 cores; its flow bench failed within seconds (the fault and
+its fix are in the design notes, section 10), and the flow costs 3.5 CPU-minutes more, so
+about 165 in all. The nyalux configuration is most of it: the model's ten runs about
+31 CPU-minutes, the packet bench 32, the six conv runs, which stop, 30, the skimming
+trim's 27 runs 18 (the span of each run folder in a signoff run of commit 6000c82, the
+same circuits and benches).
 
 **Model**, `signoff sim signoff/nyalux.toml model --corner CORNER` on this cut (block
 runs with the CTIA, array and comparator extracted, then the SystemVerilog model in

@@ -223,6 +223,9 @@ it (six runs, 11 to 20 CPU-minutes each).
 | A shorter timeline (reset to clock 1.5, a two-clock precharge at twice the current, the packet at clock 4; about 30 % fewer points) stopped at node HIR | The timestep stall (section 6) at the packet's closing edge, typical, both ranges (115.15 us high, 54.6 us low): any change of the trajectory moves where it strikes | Not kept; the bench keeps its timeline. The cut is taken elsewhere: the conversion's skimming trim leaves out the two VDDSK runs it does not use, and the comparator's mismatch rows take 3 samples a corner in place of 4 |
 | The packet bench still cost about 110 CPU-minutes over its six runs | As above | Each run starts from the operating point in reset (three clocks earlier), the four-packet run leaves out the slice without packets, and three phase-shifted sinusoids on 1 pF, connected to nothing in the circuit, hold the step near 15 ns from 0.5 us before each packet's opening edge to 2 us after its closing edge; elsewhere the step follows the circuit up to 200 ns. 23.2 CPU-minutes over the six runs, every row within 0.004 points of the old bench, and within 0.001 points of the same bench at reltol 1e-5 (typical, high range). Pacing only 1.5 us about each edge moved four packets by 0.017 points; a single-phase pacer rejected 591 steps a window against 66 for three phases. Five versions stalled at node HIR, each at another place (60.7 to 121.4 us), which any change of the trajectory moves; the kept one passed all six |
 | The stand-in's whole frame was killed by the 30-minute wall-clock guard of every ngspice run, and CI failed with the design unchanged (1800 CPU-seconds alone, then 1862.8 s for the whole frame, against 1008-1182 s where it was recorded) | The run's end depended on the machine's speed and load, and this machine took 31 ms a timepoint against 17-20 | The frame is bounded by 200,000 accepted timepoints (`stop after`), about three times a whole frame at 10 nA; a frame cut there fails as a stop, and a 3-hour wall guard is left only against a run hung inside one step. CI green on commit c2eb957 |
+| CI took 213.7 CPU-minutes on a slower machine, above its 180 (commit c2eb957) | The stand-in's whole frame ran in CI (31 CPU-minutes there), though a frame's budget in CI is 10 (design review, RV4), and every run costs 1.6 to 2 times what it did on the machine where the budget was first met | The stand-in's frame is `make standin`, outside CI, with its results recorded in the README (26.0 CPU-minutes on this cut, code 1903); the CI run of commit d3479e3 took 161.3 CPU-minutes with the flow bench failing at once, about 165 with the flow |
+| Every script's simulator run had a wall-clock time-out of 300 to 1800 s, so a run's pass could depend on the machine's speed and load, as the frame's had | Limits by seconds | Every transient that the scripts write has `stop after N` before its `tran`, about twenty times the accepted timepoints it takes, and a run cut there fails (tests/test_tran_bounds.py); the wall-clock time-out is an hour, a guard against a hung process only. The model's figures at typical, high range, came out equal to the run before the change |
+| The sequencer's flow bench failed in CI with "No rule to make target 2_1_floorplan.sdc" and passed when run alone | `make test` runs its targets with -j2, and make passes its job flags to every make below it through MAKEFLAGS: the stock flow's makefile ran its targets in parallel, which it is not written for (reproduced with MAKEFLAGS=-j2) | The flow bench removes make's job variables from the flow's environment (tests/test_logic_flow.py); passed under MAKEFLAGS=-j2 |
 
 ## 11. A frame that runs
 
@@ -282,3 +285,11 @@ driving VOUT, and .noise of the detector, skimming source, CTIA loop and DAC swi
 | failure | cause | fix |
 |---|---|---|
 | A model run took about 165 CPU-seconds in Icarus | The model stepped clock by clock, and each Icarus function call costs microseconds | Without noise the first-order loop's count is the integrated swing above the threshold, in packets, rounded up, so the noiseless path is a closed form; a test holds it to the clock-by-clock path over 400 inputs up to 85 nA; 5 to 13 CPU-seconds a run |
+
+## 13. The sequencer's bench and flow
+
+| failure | cause | fix |
+|---|---|---|
+| The sequencer bench's first pixel read L = 0 in every conversion | It took its decision at the instant CMP rose at k = 269, while CLR was still falling on the same edge, so the counter was still held clear | The bench's pixel samples VOUT at CMP's edge and latches the decision 10 ns later, as the StrongARM and the latch do; the same-edge margin in the transistors is listed in pending (clr_cmp_edge) |
+| The flow took 5.8 CPU-minutes | The platform's routing tracks miss the cells' grid | Tracks on the cells' pitch (0.48 um in x, 0.42 um in y, Metal1 to Metal5) and a third of each layer held back (`flow/nyalux_seq/make_tracks.tcl`, `fastroute.tcl`): 3.5 CPU-minutes |
+| The gated strobes CMP, XFR, CNT and SCK were not timed against glitches | OpenSTA infers a clock-gating check only where the gated clock reaches a register, and these end at output ports | `flow/nyalux_seq/strobe_checks.tcl` adds the enable's setup and hold against the gating edge; the thinnest is the CMP gate's hold at fast, 0.112 ns with the 5 % derate (logic_flow, this cut) |

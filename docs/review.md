@@ -23,12 +23,12 @@ unless the row says otherwise. A finding whose run has not been made says so.
 | DR3 packet loss, last packet, packet growth | packet bench with the comparator as VOUT's load; the model's DNL at slow | last packet +0.115 / +0.276 % at typical, +0.223 / **+0.476 %** at slow (budget 0.3 %); 19 against 1 nA -0.093 / **-0.147 %** at typical (budget 0.1 %, pending); the model's DNL at slow 0.25 / 0.44 LSB at -20 C and 0.12 / 0.31 LSB at 70 C (row 0.6) | extracted; model | packet, this cut; model |
 | DR4 skimming step | skim_trim on the pixel with the CTIA in the loop, 8 mismatch samples a corner | residual 0.069, 0.167 and 0.125 nA at typical, slow and fast; worst of 24 samples 0.230 nA (limit 0.4); step 0.198 nA at typical | extracted | skim_trim, CI run of 4d87d6f; model_params, this cut |
 | DR5 over-range at the capacitor corner | counter bench with 130 counts; the model's INL at fast | the transistor counter bench stops (pending, 'tool:'); its event-driven model reads 64, 20, 127 and 63 (counter_event); the model's INL at fast 1.00 / 1.67 LSB (high / low, row 4) | test; model | counter_event and model, this cut |
-| DR6 over-range flag lost at the stage-2 clear | counter bench; the model at 21, 30 and 80 nA | counter_event reads saturation in both stages; the model reads 21, 30 and 80 nA monotonic with no wrap (tests/test_model.py) | test; model | pytest, this cut |
+| DR6 over-range flag lost at the stage-2 clear | counter bench; the model at 21, 30 and 80 nA; the sequencer bench | counter_event reads saturation in both stages; the model reads 21, 30 and 80 nA monotonic with no wrap (tests/test_model.py); logic_tb reads 4011, 5730 and 8177 for them through the sequencer RTL, N saturated at 127 and shifted out before the stage-2 clear; above twice full scale D reads 8128 + L, not the architecture's 8191 (pending, over_range_code) | test; model | pytest; logic_tb, this cut |
 | DR7 CTIA budget | ctia_op: gm and output branch; detnode with the comparator as load | gm 3.43 uS, branch 44.4 nA, gain 82.2 dB at typical; detnode 0.149 / 0.242 mV (high / low) | extracted | ctia_op and detnode, CI run of 4d87d6f |
 | DR8 power count | conv: cell VDDA and VDDD, the logic, 1/256 of the bias block and of the column drivers, each printed | 1.61 uW at 10 nA, high range (cell VDDA 1.589 uW); the kit's models stop the frame | stand-in | make standin, this cut |
 | DR9 noise arithmetic | the model's SNR with each noise part, rms code about the mean of seeded frames with q/sqrt(12) added | 76.0 dB at typical, high range (row 72, stretch 77 missed); parts in LSB: quantization 0.289, bolometer 0.101, skimming 0.230, CTIA 0.392, DAC 0.032, each an estimate from .noise | model | model, typical, this cut |
-| DR10 CI time | conv and the stand-in print timepoints and CPU time; the CI run's user time | a whole frame takes 16 to 20 CPU-minutes on the stand-in; the packet bench 23 CPU-minutes over its six runs (was about 110); the whole CI run 107.3 CPU-minutes and 17.5 minutes on 8 cores (commit 36769af); on a slower machine the same run 213.7 CPU-minutes and 41.6 minutes (commit c2eb957), the stand-in's frame 31.0 of them, above the 180 budget | stand-in; extracted | make standin and packet; .ci/run on a fresh clone of this cut |
-| DR11 VTH during reset | conv's stage-1 decisions at 10 nA; the frame's event times | VTH stays on VRST until 4.0 T and RST falls at 3.5 T in the RTL; packets every 8-9 clocks at 10 nA in the stand-in's frame | test; stand-in | test_sequencer_frame; make standin, this cut |
+| DR10 CI time | conv and the stand-in print timepoints and CPU time; the CI run's user time | a whole frame takes 16 to 20 CPU-minutes on the stand-in on a faster machine and 26 to 31 on a slower one, so it runs outside CI (make standin); the packet bench 23 CPU-minutes over its six runs on the faster machine (was about 110), 32 on the slower; the whole CI run 107.3 CPU-minutes and 17.5 minutes on 8 cores (commit 36769af, stand-in in CI); on the slower machine 213.7 CPU-minutes (commit c2eb957, stand-in in CI), then 161.3 CPU-minutes and 23.8 minutes without it (commit d3479e3, whose flow bench failed at once; the flow adds 3.5), against the 180 budget | stand-in; extracted | make standin and packet; .ci/run on a fresh clone of d3479e3 |
+| DR11 VTH during reset | conv's stage-1 decisions at 10 nA; the frame's event times; the sequencer bench | VTH stays on VRST until 4.0 T and RST falls at 3.5 T in the RTL; logic_tb checks RST's fall half a clock before the first stage-1 clock in every frame (0 failures); packets every 8-9 clocks at 10 nA in the stand-in's frame (29 packets, code 1903) | test; stand-in | test_sequencer_frame; logic_tb and make standin, this cut |
 
 ## 3. Review of the first cut
 
@@ -54,7 +54,7 @@ unless the row says otherwise. A finding whose run has not been made says so.
 | DC3 the power row is missed by the design | conv's power by part | shown: 1.61 uW at 10 nA on the stand-in's whole frame; the kit's frame stops and its parts, completed by estimates, read 1.54 uW; pending lists the row as unmet by the design. At 19 nA the stand-in stopped too, at clock 240, and its parts completed by estimates read 1.89 uW; the cut of the CTIA's tail and the shorter boost are not built | stand-in | make standin and conv, this cut |
 | DC4 the benches feed DET from an ideal source | detnode, ctia_loop and packet with the skimming block at its trimmed code | not yet shown: comes with the column bench | | |
 | DC5 the decision-latch bench drives CMP from 1 kOhm | declatch through the row driver and the column's load | not yet shown: comes with the column bench | | |
-| DC6 the record | signoff/pending, this table, time-outs on every simulator run with a test, a rising-edge count with unequal rises and falls, the planted fault's comment | shown: pending quotes each row's run; every simulator and tool run goes through scripts/simulate.py (tests/test_simulate.py kills a hung run); tests/test_conversion.py counts three rises against two falls; the fault's comment names the counter's DOUT driver PMOS it copies | test | pytest, this cut |
+| DC6 the record | signoff/pending, this table, time-outs on every simulator run with a test, a rising-edge count with unequal rises and falls, the planted fault's comment | shown: pending quotes each row's run; every simulator and tool run goes through scripts/simulate.py (tests/test_simulate.py kills a hung run), and every transient the scripts write is bounded by a count of accepted timepoints, a cut run failing (tests/test_tran_bounds.py); the wall-clock guard stops only a hung process; tests/test_conversion.py counts three rises against two falls; the fault's comment names the counter's DOUT driver PMOS it copies | test | pytest, this cut |
 | DC7 a lighter frame is allowed and untried | conv at typical, both ranges, to its end or to a recorded stop | shown: the sequencer replayed, the drivers bridged, the logic event-driven; stops at typical 375.4 us (high range) and 139.2 us (low range) with the kit's models; the stand-in's frame ran whole (design notes, section 11) | extracted; stand-in | conv and make standin, this cut |
 | DC8 figures differ between documents, no datasheet | the datasheet as the one home of the figures | not yet shown: the datasheet is listed in pending | | |
 | DC8 (bench conditions) | README, sections 4 and 6 | stated: VRST, VSAT and VTH each through 1 kOhm with 2 pF; the ramp's k-th step VRST + k x 15.625 mV at (267.5 + k) T | | none: documents only |
@@ -66,7 +66,7 @@ unless the row says otherwise. A finding whose run has not been made says so.
 | RV1 a 2 us boost cannot carry a high-range packet | the packet rows with BOOST ended per range | not yet shown: BOOST still lasts to XFR's fall; its end per range comes with the held bias of the boost legs | | |
 | RV2 the power budget did not close | power by part, then the tail proportional to absolute temperature | partly shown: each part of the frame measured (1.61 uW on the stand-in, cell VDDA 1.589 uW); the budget's changes are not built | stand-in | make standin, this cut |
 | RV3 logic as RTL alone leaves the stall sites | the drivers as bridges, a solved start, power from windows where the frame stops | shown: the drivers are bridges with their cells' edges and drive, the frame starts from the kit's operating point, and a stopped frame prints its power completed from the clocks it reached (1.54 uW at typical, high range); it still stops | extracted | conv, this cut |
-| RV4 six frames do not fit the CI budget | the frame, the model and the packet bench within their CPU budgets | frame 19.7 CPU-minutes on the stand-in against 10 (unmet, FC2); model about 2 CPU-minutes a run against 3; packet bench 23 over its six runs against 40 | stand-in; model; extracted | this cut |
+| RV4 six frames do not fit the CI budget | the frame, the model and the packet bench within their CPU budgets | frame 19.7 CPU-minutes on the stand-in against 10 (unmet, FC2), so the stand-in's frame is a make target with recorded results (make standin, 26.0 CPU-minutes on a slower machine, this cut); model about 2 CPU-minutes a run against 3 on a faster machine, 2.5 to 3.9 on the slower (unmet at slow, pending budget_model_cost); packet bench 23 over its six runs against 40, 32 on the slower machine | stand-in; model; extracted | this cut; signoff run of commit 6000c82 |
 | RV5 the held bias's sample switches kick the lines with the scene | the column bench with the sample switches acting on every stage-1 clock | not yet shown: comes with the held bias | | |
 
 ## 6. Crossed corners
