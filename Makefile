@@ -55,8 +55,8 @@ conv: deps all
 # kit's models: the conv bench itself, through signoff sim, on a scratch copy of the
 # models with impact ionisation off. It signs nothing (scripts/conv_standin.py says
 # why). Both are outside CI, whose budget a frame of 17 to 35 CPU-minutes does not
-# fit; their results are recorded in the README. standin: one whole frame at
-# typical, high range; standin-all: every corner and range.
+# fit. standin: one whole frame at typical, high range, recorded in the README;
+# standin-all: every corner and range.
 standin: deps all layout
 	$(PYTHON) scripts/conv_standin.py --corner typical --hirange 1 --out $(BUILD)/standin
 
@@ -68,7 +68,8 @@ standin-all: deps all layout
 
 # Long records of the model, outside CI: the model bench at one corner and
 # temperature, then DNL at 256 hits a code, SNR over 10000 frames and the transfer
-# curve over every code, both ranges; results recorded in the datasheet
+# curve over every code, both ranges; their results belong in the datasheet, which
+# does not hold them yet
 MODEL_CORNER ?= typical
 MODEL_TEMP   ?= 27
 MODEL_HITS   ?= 256

@@ -56,12 +56,15 @@ flow under `FLOW_HOME` and the IHP kit under `PDK_ROOT` are part of the machine 
 | `make conv` | the main job: the model's block runs with the skimming and packet trims, then one whole transistor conversion of 10 nA in the high range at the typical corner, read from DOUT, with its power by part and the model's code at the same corner. With the kit's models the frame stops on the timestep stall (section 6) and the bench prints what it reached; about 5 CPU-minutes |
 | `make test` | builds the sequencer and the drawn blocks' GDS, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-Longer runs outside CI, whose results are recorded here: `make standin` (the stand-in's
-whole frame at typical, high range, 17 to 35 CPU-minutes by the machine) and
-`make standin-all` (the stand-in at every corner and range), `make model-records` (the model's DNL at 256 hits a
-code, SNR over 10,000 frames and the transfer curve over every code), and
+Longer runs outside CI: `make standin` (the stand-in's whole frame at typical, high
+range, 17 to 35 CPU-minutes by the machine), `make standin-all` (the stand-in at every
+corner and range), `make model-records` (the model's DNL at 256 hits a code, SNR over
+10,000 frames and the transfer curve over every code), and `make crossed` or
 `signoff sim benches/crossed.toml BENCH --corner NAME` (each block's shortest bench at
 the crossed corners of the specification's ranges; the locked corners stay as they are).
+The stand-in's frame is recorded in section 3, and the crossed runs made so far in
+`signoff/pending` (the rows starting crossed_); `make standin-all` and
+`make model-records` have not been run on this cut, so their results are not recorded.
 
 The project needs `signoff`, the sign-off command installed on the machine. Only its
 last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that
@@ -69,8 +72,10 @@ failed is listed in `signoff/pending`, the one list of unmet rows and unbuilt pa
 
 ## 3. Results
 
-Each figure names the run that made it and whether it comes from the model, the
-schematic, an extracted layout or the stand-in. Single benches are rerun with
+The datasheet ("Nyalux datasheet") gives the pins, every row at each corner from one CI
+run, the power by part and the trim procedure. Each figure here names the run that made
+it and whether it comes from the model, the schematic, an extracted layout or the
+stand-in. Single benches are rerun with
 `signoff sim signoff/nyalux.toml BENCH --corner CORNER`.
 
 **Drawn blocks**, `signoff run signoff/NAME.toml` (extracted, capacitance only):

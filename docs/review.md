@@ -56,7 +56,7 @@ unless the row says otherwise. A finding whose run has not been made says so.
 | DC5 the decision-latch bench drives CMP from 1 kOhm | declatch through the row driver and the column's load | not yet shown: comes with the column bench | | |
 | DC6 the record | signoff/pending, this table, time-outs on every simulator run with a test, a rising-edge count with unequal rises and falls, the planted fault's comment | shown: pending quotes each row's run; every simulator and tool run goes through scripts/simulate.py (tests/test_simulate.py kills a hung run), and every transient the scripts write is bounded by a count of accepted timepoints, a cut run failing (tests/test_tran_bounds.py); the wall-clock guard stops only a hung process; tests/test_conversion.py counts three rises against two falls; the fault's comment names the counter's DOUT driver PMOS it copies | test | pytest, this cut |
 | DC7 a lighter frame is allowed and untried | conv at typical, both ranges, to its end or to a recorded stop | shown: the sequencer replayed, the drivers bridged, the logic event-driven; stops at typical 375.4 us (high range) and 139.2 us (low range) with the kit's models; the stand-in's frame ran whole (design notes, section 11) | extracted; stand-in | conv and make standin, this cut |
-| DC8 figures differ between documents, no datasheet | the datasheet as the one home of the figures | not yet shown: the datasheet is listed in pending | | |
+| DC8 figures differ between documents, no datasheet | the datasheet as the one home of the figures | partly shown: the datasheet ("Nyalux datasheet") holds every row at each corner from one CI run, with the pins, power by part and the trim procedure; the README's tables keep the runs they name, older ones among them | extracted; model; stand-in | .ci/run on a fresh clone of 6ebb52f; make standin |
 | DC8 (bench conditions) | README, sections 4 and 6 | stated: VRST, VSAT and VTH each through 1 kOhm with 2 pF; the ramp's k-th step VRST + k x 15.625 mV at (267.5 + k) T | | none: documents only |
 
 ## 5. Review of the revised plan
