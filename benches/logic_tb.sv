@@ -296,26 +296,21 @@ module logic_tb;
       frame_number++;
       frame_rise_due = 1'b1;
     end
-    low_half    = 1'b0;
-    edge_time   = $realtime;
-    edge_rising = 1'b1;
-    if (action == ReleaseAtPosedge) release_reset(Unmapped);
-    clk = 1'b1;
-    #(Eighth);
-    if (action == AssertHigh) assert_reset();
-    if (action == ReleaseHigh) release_reset(Mapped);
-    #(Quarter - Eighth);
-    sample();
-    #(HalfPeriod - Quarter);
+    clock_half(1'b0, action);
+    clock_half(1'b1, action);
+  endtask
 
-    low_half    = 1'b1;
+  // One half of a clock: the edge that starts it, then the reset action that
+  // belongs to this half an eighth of a clock in, and the sample at its quarter
+  task automatic clock_half(input bit low, input int action);
+    low_half    = low;
     edge_time   = $realtime;
-    edge_rising = 1'b0;
-    if (action == ReleaseAtNegedge) release_reset(Unmapped);
-    clk = 1'b0;
+    edge_rising = !low;
+    if (action == (low ? ReleaseAtNegedge : ReleaseAtPosedge)) release_reset(Unmapped);
+    clk = !low;
     #(Eighth);
-    if (action == AssertLow) assert_reset();
-    if (action == ReleaseLow) release_reset(Mapped);
+    if (action == (low ? AssertLow : AssertHigh)) assert_reset();
+    if (action == (low ? ReleaseLow : ReleaseHigh)) release_reset(Mapped);
     #(Quarter - Eighth);
     sample();
     #(HalfPeriod - Quarter);

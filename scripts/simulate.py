@@ -11,7 +11,7 @@ import subprocess
 import spicelog
 
 # A run's length is bounded by its own count: a transient by 'stop after N' accepted
-# timepoints (TRAN_BOUND gives the line), a model bench by its frames. The wall-clock
+# timepoints (tran_bound gives the line), a model bench by its frames. The wall-clock
 # time-out is only a guard against a process hung inside one step; it is far above
 # any run's length on a slow machine, and when it fires the run fails.
 HANG_GUARD_S = 3600

@@ -32,19 +32,17 @@ def test_a_figure_that_is_not_a_number_fails(reached, timepoints):
         conv.frame_short(reached, timepoints)
 
 
-def test_ngspice_ends_a_transient_at_the_count_and_the_run_fails(tmp_path):
-    # Every transient the project writes relies on 'stop after N' ending it after N
-    # accepted timepoints and going on with the control block; a run cut there
-    # fails, and its log still holds what it printed after the cut.
-    deck = tmp_path / "count.sp"
-    deck.write_text(f"""* count of accepted timepoints
+def bounded_rc_deck(path, bound, tran):
+    """A pulsed RC whose one transient is bounded by `bound` accepted timepoints;
+    it prints where the transient ended and how many timepoints it took."""
+    path.write_text(f"""* a pulsed RC, its transient bounded by a count
 V1 a 0 pulse(0 1 0 1n 1n 0.5u 1u)
 R1 a b 1k
 C1 b 0 1n
 .control
 set num_threads=1
-{simulate.tran_bound(300)}
-tran 1n 20u
+{simulate.tran_bound(bound)}
+{tran}
 let reached = time[length(time) - 1]
 echo "reached = $&reached"
 let n = length(time)
@@ -52,6 +50,14 @@ echo "timepoints = $&n"
 .endc
 .end
 """)
+    return path
+
+
+def test_ngspice_ends_a_transient_at_the_count_and_the_run_fails(tmp_path):
+    # Every transient the project writes relies on 'stop after N' ending it after N
+    # accepted timepoints and going on with the control block; a run cut there
+    # fails, and its log still holds what it printed after the cut.
+    deck = bounded_rc_deck(tmp_path / "count.sp", 300, "tran 1n 20u")
     with pytest.raises(simulate.SimulationError, match="bound of 300 timepoints") as failure:
         simulate.ngspice(deck, 60)
     figures = spicelog.read_figures(failure.value.output)
@@ -60,18 +66,5 @@ echo "timepoints = $&n"
 
 
 def test_a_transient_inside_its_bound_passes(tmp_path):
-    deck = tmp_path / "inside.sp"
-    deck.write_text(f"""* a short transient well inside its bound
-V1 a 0 pulse(0 1 0 1n 1n 0.5u 1u)
-R1 a b 1k
-C1 b 0 1n
-.control
-set num_threads=1
-{simulate.tran_bound(100000)}
-tran 10n 2u
-let n = length(time)
-echo "timepoints = $&n"
-.endc
-.end
-""")
+    deck = bounded_rc_deck(tmp_path / "inside.sp", 100000, "tran 10n 2u")
     assert 0 < spicelog.read_figures(simulate.ngspice(deck, 60))["timepoints"] < 100000
