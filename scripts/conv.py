@@ -48,11 +48,11 @@ def posedge(k):
 
 FRAME_END = posedge(344)
 EDGE = 20e-9
-TSTEP = "0.5u"
+TSTEP = "2u"
 
 # The frame's run is bounded by a count of accepted timepoints, so that whether it
-# ends does not depend on the machine's speed or load: a whole frame at 10 nA took
-# 59,350 and a packet clock about 600, so a full-scale frame should take about 75,000.
+# ends does not depend on the machine's speed or load: a whole frame at 10 nA takes
+# 67,000 to 70,000 with its step marks.
 FRAME_TIMEPOINTS = 200000
 # Wall-clock guard of the frame's run, only against a run hung inside one step; the
 # count above ends a run that is still stepping.
@@ -289,6 +289,142 @@ def characterise_drivers(corner, workdir):
 
 
 # ----------------------------------------------------------------------------
+# DAC sequencing
+# ----------------------------------------------------------------------------
+# Each output of the DAC's sequencing: whether it follows PK or its complement,
+# and its switch gates (estimated, minimum hv gates of the switches it drives).
+DACSEQ_OUTPUTS = (
+    ("tps",   True,  3e-15),
+    ("tpv",   False, 6e-15),
+    ("bpu",   True,  5e-15),
+    ("bpd",   False, 3e-15),
+    ("boost", True,  20e-15),
+)
+DACSEQ_PERIOD = T
+DACSEQ_START = 1e-6
+# The event model's gate edges are slower than the transistor sequencing's 0.2 to
+# 0.6 ns: with 1 ns edges the frame stopped at the first BPU edge, the BP mirror's
+# enable turning on within one Newton solve. A switch's gate edge sets no figure
+# of the frame; the packet bench keeps the transistor edges.
+DACSEQ_EDGE = 5e-9
+# about twenty times the accepted timepoints the run takes
+DACSEQ_TIMEPOINTS = 30000
+
+DACSEQ_DECK = """* conv: the DAC's sequencing and its shifter, transistor level
+.include {header}
+.include {netlist}
+.include {ibias}
+.options method=gear reltol=1e-4
+
+* supplies, the sequencing and its shifter on their own
+Vvdda    vdda    0 {vdd}
+Vseq     vdda_q  0 {vdd}
+Vvddd    vddd_q  0 {vddd}
+Xbias    vdda vdda 0 ibias vbp vcp vcn vbn vskp vskc bias
+
+* packet request, one in two clocks, for XFR's half clock
+Vpk      pk      0 pulse(0 {vddd} {start} 2n 2n {high} {cycle})
+Xls      vddd_q  vdda_q 0 pk pkh ls_up
+Xseq     vdda_q  0 vbn vbp pkh tps tpv bpu bpd boost dac_sequencer
+
+* switch gates, estimated
+{loads}
+
+* a static pin's shifter held high and one held low, on supplies of their own
+Vsha     vdda_h  0 {vdd}
+Vshd     vddd_h  0 {vddd}
+Xshigh   vddd_h  vdda_h 0 vddd_h static_high ls_up
+Vsla     vdda_l  0 {vdd}
+Vsld     vddd_l  0 {vddd}
+Xslow    vddd_l  vdda_l 0 0 static_low ls_up
+
+.control
+set num_threads=1
+{bound}
+tran 0.5n {stop} 0 2n
+{measures}
+.endc
+.end
+"""
+
+
+def dacseq_deck(corner):
+    """The transistor sequencing from PK over a clock with a packet and one without."""
+    vdd, vddd = corner["vdd"], corner["vddd"]
+    first, second, third = (DACSEQ_START + index * DACSEQ_PERIOD for index in (0, 1, 2))
+    loads, measures = [], []
+    for name, in_phase, load in DACSEQ_OUTPUTS:
+        loads.append(f"C{name:<7} {name} 0 {load:.3g}")
+        follow, oppose = ("rise", "fall") if in_phase else ("fall", "rise")
+        measures += [
+            f"meas tran {name}_rise_s trig v(pk) val={vddd / 2} {follow}=1 "
+            f"targ v({name}) val={vdd / 2} rise=1",
+            f"meas tran {name}_fall_s trig v(pk) val={vddd / 2} {oppose}=1 "
+            f"targ v({name}) val={vdd / 2} fall=1",
+            f"meas tran {name}_edge_s trig v({name}) val={0.1 * vdd:.6g} rise=1 "
+            f"targ v({name}) val={0.9 * vdd:.6g} rise=1",
+        ]
+    measures += [
+        f"meas tran q_packet_vdda integ i(Vseq) from={first - 0.1e-6:.6g} to={second - 0.1e-6:.6g}",
+        f"meas tran q_packet_vddd integ i(Vvddd) from={first - 0.1e-6:.6g} to={second - 0.1e-6:.6g}",
+        f"meas tran q_idle_vdda integ i(Vseq) from={second - 0.1e-6:.6g} to={third - 0.1e-6:.6g}",
+        f"meas tran q_idle_vddd integ i(Vvddd) from={second - 0.1e-6:.6g} to={third - 0.1e-6:.6g}",
+    ]
+    for name in ("sha", "shd", "sla", "sld"):
+        measures.append(f"meas tran q_{name} integ i(V{name}) from={second:.6g} to={third:.6g}")
+    return DACSEQ_DECK.format(
+        header=corner["header"], netlist=corner["netlist"], ibias=ROOT / "benches" / "ibias.inc",
+        vdd=vdd, vddd=vddd, start=DACSEQ_START, high=DACSEQ_PERIOD / 2 - 2e-9,
+        cycle=2 * DACSEQ_PERIOD, stop=third, loads="\n".join(loads),
+        measures="\n".join(measures), bound=simulate.tran_bound(DACSEQ_TIMEPOINTS))
+
+
+def dacseq_figures(measured, corner):
+    """The event model's delays and drive, and the sequencing's energy: a packet's
+    (J, above a quiet clock) and its quiet power (W)."""
+    figures = {}
+    for name, _, load in DACSEQ_OUTPUTS:
+        values = spicelog.require(measured, [f"{name}_rise_s", f"{name}_fall_s", f"{name}_edge_s"])
+        for key, value in values.items():
+            if not 0 < value < DACSEQ_PERIOD / 4:
+                raise spicelog.LogError(f"DAC sequencing: {key} = {value:.4g} s")
+        figures[f"{name}_rise"] = values[f"{name}_rise_s"]
+        figures[f"{name}_fall"] = values[f"{name}_fall_s"]
+        figures[f"{name}_rout"] = values[f"{name}_edge_s"] / (2.197 * load)
+    charges = spicelog.require(measured, ["q_packet_vdda", "q_packet_vddd", "q_idle_vdda", "q_idle_vddd"])
+    packet = -(charges["q_packet_vdda"] * corner["vdd"] + charges["q_packet_vddd"] * corner["vddd"])
+    idle = -(charges["q_idle_vdda"] * corner["vdd"] + charges["q_idle_vddd"] * corner["vddd"])
+    if not 0 <= idle < packet:
+        raise spicelog.LogError(f"DAC sequencing drew {packet:.4g} J in a packet clock and "
+                                f"{idle:.4g} J in a quiet one")
+    figures["packet_energy_j"] = packet - idle
+    figures["idle_w"] = idle / DACSEQ_PERIOD
+    leaks = spicelog.require(measured, ["q_sha", "q_shd", "q_sla", "q_sld"])
+    for state, analog, logic in (("high", "q_sha", "q_shd"), ("low", "q_sla", "q_sld")):
+        power = -(leaks[analog] * corner["vdd"] + leaks[logic] * corner["vddd"]) / DACSEQ_PERIOD
+        if not power > 0:
+            raise spicelog.LogError(f"a static shifter held {state} drew {power:.4g} W")
+        figures[f"static_{state}_w"] = power
+    return figures
+
+
+def characterise_dacseq(corner, workdir):
+    deck_path = workdir / "sequencer.sp"
+    deck_path.write_text(dacseq_deck(corner))
+    return dacseq_figures(spicelog.read_figures(simulate.ngspice(deck_path)), corner)
+
+
+def dacseq_text(figures):
+    """The DAC's sequencing as event-driven logic with the transistor run's delays
+    and drive, one drive resistance for all five gates (the largest)."""
+    timing = " ".join(f"{name}_{edge}={figures[f'{name}_{edge}']:.4g}"
+                      for name, _, _ in DACSEQ_OUTPUTS for edge in ("rise", "fall"))
+    rout = max(figures[f"{name}_rout"] for name, _, _ in DACSEQ_OUTPUTS)
+    return (f"Xseq     vdda 0 pk_d tps tpv bpu bpd boost dac_sequencer_event\n"
+            f"+        {timing}\n+        edge={DACSEQ_EDGE:.3g} rout={rout:.4g}")
+
+
+# ----------------------------------------------------------------------------
 # The start
 # ----------------------------------------------------------------------------
 # From zero, gmin and source stepping diverge on the kit's models (the diverged
@@ -329,7 +465,7 @@ def start_nodes(text):
     return ".nodeset " + "\n+ ".join(values) + "\n"
 
 
-def solve_start(corner, high_range, workdir, skim_code, packet_code, drivers, signal):
+def solve_start(corner, high_range, workdir, skim_code, packet_code, drivers, dacseq, signal):
     (workdir / "start").mkdir(exist_ok=True)
     header = corner.get("scratch_header")
     if header is None:
@@ -338,7 +474,7 @@ def solve_start(corner, high_range, workdir, skim_code, packet_code, drivers, si
         header.write_text(conv_standin.scratch_header(pathlib.Path(corner["header"]).read_text(),
                                                       KIT / "models", scratch))
     text = circuit(dict(corner, header=str(header)), high_range, skim_code, packet_code, drivers,
-                   signal)
+                   dacseq, signal)
     deck_path = workdir / "start" / "start.sp"
     deck_path.write_text(START_DECK.format(circuit=text))
     log = simulate.ngspice(deck_path)
@@ -355,21 +491,49 @@ TRANSIENT_OP = re.compile(r"transient op\b", re.I)
 # ----------------------------------------------------------------------------
 # The frame
 # ----------------------------------------------------------------------------
-def circuit(corner, high_range, skim_code, packet_code, drivers, signal):
+# The static pins, in the order of pixel_analog's ports
+STATIC_PINS = ("hir", "skt4", "skt3", "skt2", "skt1", "skt0", "pkt3", "pkt2", "pkt1", "pkt0")
+
+
+def static_levels(high_range, skim_code, packet_code):
+    """Each static pin's level: the range, the skimming and the packet trim codes."""
+    if high_range not in (0, 1) or not 0 <= skim_code < 32 or not 0 <= packet_code < 16:
+        raise ValueError(f"static pins: range {high_range}, skim {skim_code}, packet {packet_code}")
+    levels = {"hir": high_range}
+    levels.update({f"skt{bit}": skim_code >> bit & 1 for bit in range(5)})
+    levels.update({f"pkt{bit}": packet_code >> bit & 1 for bit in range(4)})
+    return levels
+
+
+def static_pins(vdd, levels, dacseq):
+    """The static pins' shifters as their held outputs: event constants bridged to
+    the analog supply through the minimum inverter's drive (the DAC sequencing's).
+    Their leakage is counted from the transistor run (static_shifters_w)."""
+    sources = " ".join("one" if levels[name] else "zero" for name in STATIC_PINS)
+    outputs = " ".join(f"{name}h_s" for name in STATIC_PINS)
+    rout = max(dacseq[f"{name}_rout"] for name, _, _ in DACSEQ_OUTPUTS)
+    lines = ["aone     one     level_one", ".model level_one d_pullup",
+             "azero    zero    level_zero", ".model level_zero d_pulldown",
+             f"astatic  [{sources}] [{outputs}] static_out",
+             f".model static_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n"]
+    lines += [f"R{name:<7} {name}h_s {name}h {rout:.4g}" for name in STATIC_PINS]
+    return "\n".join(lines)
+
+
+def static_shifters_w(levels, dacseq):
+    """Leakage power of the static pins' shifters (W) at their levels."""
+    ones = sum(levels[name] for name in STATIC_PINS)
+    return ones * dacseq["static_high_w"] + (len(STATIC_PINS) - ones) * dacseq["static_low_w"]
+
+
+def circuit(corner, high_range, skim_code, packet_code, drivers, dacseq, signal):
     """The bench around the pixel: its analog path at transistor level, the logic
-    that answers the comparator as event-driven models, the drivers as bridges."""
+    that answers the comparator and the DAC's sequencing as event-driven models,
+    the drivers as bridges."""
     vdd = corner["vdd"]
     vddd = corner["vddd"]
-    trim_bits = "\n".join(
-        f"Vskt{index} skt{index}_s 0 {vddd if skim_code >> index & 1 else 0}\n"
-        f"Rskt{index} skt{index}_s skt{index} 1k"
-        for index in range(5))
-    packet_bits = "\n".join(
-        f"Vpkt{index} pkt{index}_s 0 {vddd if packet_code >> index & 1 else 0}\n"
-        f"Rpkt{index} pkt{index}_s pkt{index} 1k"
-        for index in range(4))
     event_cells = "\n".join(f".include {ROOT}/cells/event/{name}.spice"
-                            for name in ("rowbuf", "coldrv", "pkgate", "declatch", "counter"))
+                            for name in ("rowbuf", "coldrv", "pkgate", "declatch", "counter", "dacseq"))
     return f""".include {corner['header']}
 .include {corner['netlist']}
 .include {ROOT}/cells/pixel.spice
@@ -387,6 +551,8 @@ Vvddsk   vddsk   0 {vdd}
 Vbias    vdda_b  0 {vdd}
 
 {sequencer_text(corner['dir'])}
+* Step marks after the edges that reach transistors
+{step_marks((corner['dir'] / SEQUENCER_EVENTS).read_text())}
 * Column drivers (3.3 V) and row drivers (1.2 V)
 {drivers_text(drivers)}
 
@@ -412,23 +578,24 @@ Isig     det     detcom {signal:.6g}
 * Shared bias from IBIAS
 Xbias    vdda_b vddsk 0 ibias vbp vcp vcn vbn vskp vskc bias
 
-* Static pins
-Vhir     hir_s   0 {vddd if high_range else 0}
-Rhir     hir_s   hir 1k
-{trim_bits}
-{packet_bits}
+* Static pins at 3.3 V: their shifters' held outputs as event logic
+{static_pins(vdd, static_levels(high_range, skim_code, packet_code), dacseq)}
 
 * Pixel: the analog path at transistor level
 Xcore    vdda vddsk vddd 0 det vrst vsat vth vbp vcp vcn vbn vskp vskc rsth inth cmph
-+        hir skt4 skt3 skt2 skt1 skt0 pkt3 pkt2 pkt1 pkt0 dec pk pixel_core
++        hirh skt4h skt3h skt2h skt1h skt0h pkt3h pkt2h pkt1h pkt0h dec
++        tps tpv bpu bpd boost pixel_analog
 
-* Pixel: the logic that answers the comparator, event-driven, with bridges at
-* the decision DEC, the packet request PK and the serial output DOUT
+* Pixel: the logic that answers the comparator and the DAC's sequencing,
+* event-driven, with bridges at the decision DEC, the DAC's switch gates and the
+* serial output DOUT; PK is bridged out only to be recorded
 adec     [dec]    [dec_d]  decision_in
 .model decision_in adc_bridge in_low={vddd / 2} in_high={vddd / 2} rise_delay=1n fall_delay=1n
 Xpkg     vddd 0 dec_d xfr stg pk_d pkgate_event
+{dacseq_text(dacseq)}
 apk      [pk_d]   [pk]     request_out
 .model request_out dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n
+Cpk      pk      0 1f
 Xlat     vddd 0 dec_d cmp clr ql declatch_event
 Xcnt     vddd 0 cnt ql clr stg shift sck dout_d counter_event
 adout    [dout_d] [dout]   serial_out
@@ -437,13 +604,13 @@ Cdout    dout    0 5f
 """
 
 
-def deck(corner, high_range, skim_code, packet_code, drivers, signal, nodeset=""):
+def deck(corner, high_range, skim_code, packet_code, drivers, dacseq, signal, nodeset=""):
     phases = "\n".join(
         f"let n_{name} = mean(time ge {posedge(first):.9g} and time lt {posedge(last):.9g})"
         f" * length(time)\necho \"timepoints_{name} = $&n_{name}\""
         for name, first, last in PHASES)
     return f"""* conv: whole transistor conversion
-{circuit(corner, high_range, skim_code, packet_code, drivers, signal)}
+{circuit(corner, high_range, skim_code, packet_code, drivers, dacseq, signal)}
 * Start of the operating point (solve_start)
 {nodeset}
 .control
@@ -469,6 +636,24 @@ meas tran vout_residue find v(xcore.vout) at={posedge(261):.9g}
 """
 
 
+# ----------------------------------------------------------------------------
+# Step marks
+# ----------------------------------------------------------------------------
+ANALOG_OUTPUTS = ("rst", "int", "cmp", "xfr")
+
+
+def step_marks(events_text):
+    """Step marks (simulate.step_marks) after every change of a sequencer output
+    whose line reaches transistors; the row lines reach only event models."""
+    rows = [line.split() for line in events_text.splitlines() if line.strip()]
+    columns = [1 + OUTPUTS.index(name) for name in ANALOG_OUTPUTS]
+    edges = [float(after[0]) for before, after in zip(rows, rows[1:])
+             if any(before[column] != after[column] for column in columns)]
+    if not edges:
+        raise ValueError("no analog-facing sequencer edge to mark")
+    return simulate.step_marks(edges)
+
+
 def standin_corner(corner, scratch):
     """The corner with its header's model libraries taken from the stand-in's
     scratch copy (scripts/conv_standin.py); its figures then sign nothing."""
@@ -478,11 +663,13 @@ def standin_corner(corner, scratch):
     return dict(corner, header=str(header), scratch_header=header)
 
 
-def run_frame(corner, high_range, workdir, skim_code, packet_code, drivers, signal):
+def run_frame(corner, high_range, workdir, skim_code, packet_code, drivers, dacseq, signal):
     """The frame's log, its CPU time, and the error that stopped it (or None)."""
-    nodeset = solve_start(corner, high_range, workdir, skim_code, packet_code, drivers, signal)
+    nodeset = solve_start(corner, high_range, workdir, skim_code, packet_code, drivers, dacseq,
+                          signal)
     deck_path = workdir / "conv.sp"
-    deck_path.write_text(deck(corner, high_range, skim_code, packet_code, drivers, signal, nodeset))
+    deck_path.write_text(deck(corner, high_range, skim_code, packet_code, drivers, dacseq, signal,
+                              nodeset))
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         log, failure = simulate.ngspice(deck_path, FRAME_HANG_S), None
@@ -518,7 +705,7 @@ def line_cycles(events_text):
     return cycles
 
 
-def power(corner, workdir, drivers, logic, events_text):
+def power(corner, workdir, drivers, dacseq, logic, levels, events_text):
     """Power parts (uW) of the frame, and whether clocks the frame did not reach
     were estimated (frame_power.frame_supply_power)."""
     times, (vdda, vddd, bias) = model_params.read_columns(workdir / "supplies.txt", 3)
@@ -538,10 +725,15 @@ def power(corner, workdir, drivers, logic, events_text):
         # decisions of 1 scaled to the whole frame from the part that ran
         ones = round(ones * frame_power.CLOCKS * T / max(times_dec[-1] - posedge(0), T))
     logic_w = frame_power.logic_power(logic, min(ones, len(frame_power.COMPARE_CLOCKS)), T)
+    packets = len(rises)
+    if estimated:
+        packets = round(packets * frame_power.CLOCKS * T / max(times_pk[-1] - posedge(0), T))
+    dacseq_w = dacseq["idle_w"] + dacseq["packet_energy_j"] * packets / (frame_power.CLOCKS * T)
     cycles = line_cycles(events_text)
     driver_w = sum(drivers[line]["energy_j"] * cycles[output] for line, output, _, _ in LINES)
     driver_w /= frame_power.CLOCKS * T
-    parts = conversion.power_parts(supplies["vdda"], supplies["vddd"], logic_w, supplies["bias"], driver_w)
+    parts = conversion.power_parts(supplies["vdda"], supplies["vddd"], logic_w, dacseq_w,
+                                   static_shifters_w(levels, dacseq), supplies["bias"], driver_w)
     return parts, estimated
 
 
@@ -573,11 +765,12 @@ def convert(corner, high_range, workdir, signal=None):
     figures["packet_code"] = packet_code
 
     drivers = characterise_drivers(corner, workdir)
+    dacseq = characterise_dacseq(corner, workdir)
     logic = frame_power.characterise_logic(corner, workdir, T)
     events_text = replayed_events(run_sequencer_events(workdir))
     (workdir / SEQUENCER_EVENTS).write_text(events_text)
     log, cpu, failure = run_frame(corner, high_range, workdir, skim_code, packet_code, drivers,
-                                  signal)
+                                  dacseq, signal)
     figures["frame_cpu_s"] = cpu
     measured = spicelog.read_figures(log)
     reached = spicelog.require(measured, ["frame_reached"])["frame_reached"]
@@ -587,7 +780,8 @@ def convert(corner, high_range, workdir, signal=None):
         measured, ["timepoints"] + [f"timepoints_{name}" for name, _, _ in PHASES]))
     if failure is None:
         failure = frame_short(reached, figures["timepoints"])
-    parts, estimated = power(corner, workdir, drivers, logic, events_text)
+    levels = static_levels(high_range, skim_code, packet_code)
+    parts, estimated = power(corner, workdir, drivers, dacseq, logic, levels, events_text)
     if failure is not None:
         raise FrameStopped(failure, figures, parts)
     if estimated:

@@ -67,13 +67,16 @@ def error_pct(measured, expected):
     return 100.0 * abs(measured - expected) / expected
 
 
-def power_parts(cell_vdda, cell_vddd, logic, bias, drivers):
+def power_parts(cell_vdda, cell_vddd, logic, dac_sequencer, static_shifters, bias, drivers):
     """Pixel power in uW from average powers in W (DR8's count): the cell's own
-    supplies and logic whole, the shared bias block and line drivers at 1/256."""
+    supplies, logic, DAC sequencing and static pins' shifters whole, the shared
+    bias block and line drivers at 1/256."""
     parts = {
         "power_cell_vdda_uw": cell_vdda * 1e6,
         "power_cell_vddd_uw": cell_vddd * 1e6,
         "power_logic_uw": logic * 1e6,
+        "power_dac_sequencer_uw": dac_sequencer * 1e6,
+        "power_static_shifters_uw": static_shifters * 1e6,
         "power_bias_share_uw": bias * 1e6 / SHARED_CELLS,
         "power_driver_share_uw": drivers * 1e6 / SHARED_CELLS,
     }

@@ -88,6 +88,9 @@ def logic_deck(corner, period):
     }
     sources = "\n".join(f"V{name:<7} {name}_s 0 {pwl_text(points)}\nR{name:<7} {name}_s {name} 1k"
                         for name, points in signals.items())
+    sources += "\n\n* step marks after each edge\n"
+    sources += simulate.step_marks(sorted({time for points in signals.values()
+                                           for time, _ in points if time > 0}))
     windows = {"idle": IDLE_CLOCKS, "one": ONE_CLOCKS, "shift": SHIFT_WINDOW,
                "quiet": (QUIET_CLOCK, QUIET_CLOCK + 1)}
     measures = "\n".join(f"meas tran q_{name} integ i(Vvddd) from={first * period:.9g} to={last * period:.9g}"

@@ -25,6 +25,25 @@ def tran_bound(timepoints):
     return f"stop after {int(timepoints)}"
 
 
+# After a breakpoint ngspice's first step is a tenth of the step before it, which
+# after a quiet stretch is tens of nanoseconds, and a bridge's edge is no
+# breakpoint of its own. Such a step took a comparator decision, a flop's
+# regeneration or a switch's turn-on in one Newton solve, whose diverged attempt
+# ends the run (design notes, "A frame that runs"). Breakpoints at these offsets
+# after each edge make the step grow from 0.2 ns instead.
+MARK_OFFSETS = tuple(2e-9 * 4 ** index for index in range(5))
+
+
+def step_marks(edges):
+    """A source whose corners are breakpoints at MARK_OFFSETS after each edge
+    time; it drives only its own resistor."""
+    times = sorted({round(edge + offset, 13) for edge in edges for offset in MARK_OFFSETS})
+    if not times:
+        raise ValueError("no edge to mark")
+    corners = " ".join(f"{time:.13g} {index % 2}m" for index, time in enumerate(times))
+    return f"Vmark    mark    0 pwl(0 0 {corners})\nRmark    mark    0 1Meg\n"
+
+
 class SimulationError(RuntimeError):
     """A run that timed out, exited non-zero or printed a fatal line; `output`
     holds what it printed."""

@@ -66,19 +66,23 @@ def test_error_is_symmetric_and_relative():
 
 # Power count
 def test_shared_parts_count_at_one_in_256():
-    parts = conversion.power_parts(1.0e-6, 0.1e-6, 0.05e-6, 256e-6, 25.6e-6)
+    parts = conversion.power_parts(1.0e-6, 0.1e-6, 0.05e-6, 0.02e-6, 0.003e-6, 256e-6, 25.6e-6)
     assert parts["power_cell_vdda_uw"] == pytest.approx(1.0)
     assert parts["power_logic_uw"] == pytest.approx(0.05)
+    assert parts["power_dac_sequencer_uw"] == pytest.approx(0.02)
     assert parts["power_bias_share_uw"] == pytest.approx(1.0)
     assert parts["power_driver_share_uw"] == pytest.approx(0.1)
-    assert parts["power_uw"] == pytest.approx(2.25)
+    assert parts["power_static_shifters_uw"] == pytest.approx(0.003)
+    assert parts["power_uw"] == pytest.approx(2.273)
 
 
 def test_negative_supply_power_fails():
     with pytest.raises(ValueError):
-        conversion.power_parts(-1e-6, 0, 0, 0, 0)
+        conversion.power_parts(-1e-6, 0, 0, 0, 0, 0, 0)
     with pytest.raises(ValueError):
-        conversion.power_parts(1e-6, 0, float("nan"), 0, 0)
+        conversion.power_parts(1e-6, 0, float("nan"), 0, 0, 0, 0)
+    with pytest.raises(ValueError):
+        conversion.power_parts(1e-6, 0, 0, -1e-9, 0, 0, 0)
 
 
 # Packets taken: rises of the packet request

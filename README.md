@@ -9,17 +9,15 @@ D = 64 N + L with a seventh packet bit, so it stays exact to 8191. It runs at 24
 samples/s from an 82.6 kHz clock in two charge ranges (20.4 nA and 5.1 nA full scale).
 
 Every block is built as transistors and simulated on its own bench. The conversion
-bench runs the whole pixel's analog path at transistor level with the sequencer replayed
-from its own RTL run and the pixel's logic as event-driven models. The CTIA and the
-C_INT and C_DAC array and the comparator are drawn by one KLayout script each, pass the
-kit's DRC and LVS, and are simulated from their extracted netlists wherever the pixel's
-benches use them (section 5). A real-number SystemVerilog model (`model/`), its
+bench runs the whole pixel's analog path at transistor level, with the kit's models, to
+the end of a frame at every corner in both ranges; the sequencer is replayed from its
+own RTL run, and the logic that acts in the frame (the pixel's decision latch, packet
+gate and counter, and the DAC's sequencing) runs as event-driven models. The CTIA and
+the C_INT and C_DAC array and the comparator are drawn by one KLayout script each, pass
+the kit's DRC and LVS, and are simulated from their extracted netlists wherever the
+pixel's benches use them (section 5). A real-number SystemVerilog model (`model/`), its
 parameters taken from block runs at each corner, carries the linearity, DNL and SNR rows.
-No whole transistor conversion finishes with the kit's models: ngspice stops on
-"timestep too small" (section 6), so the conversion rows stand in `signoff/pending`
-with a reason starting 'tool:'. A stand-in on a scratch copy of the models runs the
-same bench to its end and signs nothing. What is unmet or not built stands in
-`signoff/pending`.
+What is unmet or not built stands in `signoff/pending`, the power row among it.
 
 ## 1. Block diagram
 
@@ -53,7 +51,7 @@ flow under `FLOW_HOME` and the IHP kit under `PDK_ROOT` are part of the machine 
 
 | command | what it does |
 |---|---|
-| `make conv` | the main job: the model's block runs with the skimming and packet trims, then one whole transistor conversion of 10 nA in the high range at the typical corner, read from DOUT, with its power by part and the model's code at the same corner. With the kit's models the frame stops on the timestep stall (section 6) and the bench prints what it reached; about 5 CPU-minutes |
+| `make conv` | the main job: the model's block runs with the skimming and packet trims, then one whole transistor conversion of 10 nA in the high range at the typical corner, read from DOUT, with its power by part and the model's code at the same corner; about 10 CPU-minutes |
 | `make test` | builds the sequencer and the drawn blocks' GDS, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 Longer runs outside CI: `make standin` (the stand-in's whole frame at typical, high
@@ -293,19 +291,27 @@ alone.
 The conversion bench `conv` (`scripts/conv.py`) first makes the model's block runs at
 its corner (`scripts/model_params.py`, with the skimming trim of `scripts/skim_trim.py` on
 the pixel's analog path), takes the packet trim that best aligns the joins from the
-model, and measures each column and row driver into its line's load and the pixel's
-logic at transistor level in short runs. It then writes the frame: every analog block
-of the pixel at transistor level (skim, CTIA, array, DAC, comparator, level shifters,
-bias), the sequencer replayed from its RTL run as digital events, the column drivers as
-bridges with their measured delay and drive into the lines' loads, the row lines as
-digital nodes with the row drivers' delay, and the decision latch, packet gate and
-counter as ngspice's own event-driven models (`cells/event/`), which take back their
-events when the analog solver rejects a step; the `counter_event` and `declatch_event`
-benches hold those models to the counter and latch benches' own vectors. The frame
-starts from the kit's own operating point, found from a start that the same circuit's
-operating point on the scratch models gives as `.nodeset`. It prints code, error_pct,
-the packets the DAC took, power_uw with each part (cell VDDA, cell VDDD, the logic from
-its transistor run, 1/256 of the bias block and of the drivers), the model's code and
+model, and measures in short transistor runs each column and row driver into its line's
+load, the pixel's logic, and the DAC's sequencing with its shifter (each switch gate's
+delays from PK, its drive, its energy a packet) beside a static pin's shifter held high
+and one held low (their leakage). It then writes the frame: every analog block and
+switch of the pixel at transistor level (skim, CTIA, array, the DAC's switches,
+comparator, the decision's shifter, bias), the sequencer replayed from its RTL run as
+digital events, the column drivers as bridges with their measured delay and drive into
+the lines' loads, the row lines as digital nodes with the row drivers' delay, and the
+logic that acts in the frame as ngspice's own event-driven models (`cells/event/`),
+which take back their events when the analog solver rejects a step: the decision latch,
+packet gate and counter, and the DAC's sequencing, whose switch gates follow PK after
+the measured delays with 5 ns edges. The static pins' shifters, which do not act in the
+frame, are their held outputs through the same drive. The `counter_event` and
+`declatch_event` benches hold the pixel's logic models to the counter and latch
+benches' own vectors. A source whose corners are breakpoints 2, 8, 32, 128 and 512 ns after
+every edge of RST, INT, CMP and XFR keeps the first steps after an edge short (step
+marks, below). The frame starts from the kit's own operating point, found from a start
+that the same circuit's operating point on the scratch models gives as `.nodeset`. It
+prints code, error_pct, the packets the DAC took, power_uw with each part (cell VDDA,
+cell VDDD, the logic, the DAC's sequencing and the static shifters from their
+transistor runs, 1/256 of the bias block and of the drivers), the model's code and
 match_lsb, its CPU time and its timepoints phase by phase. A frame that stops prints
 where, and its power completed by estimates with the prefix `standin_`. The frame's run
 is bounded by a count, 200,000 accepted timepoints, not by seconds; a frame cut there
@@ -319,22 +325,23 @@ model (`model/nyalux_model.sv`, `model/model_bench.sv`) for inl_lsb, dnl_lsb fro
 histogram and snr_db, printing each noise part. The measurement code in `scripts/` has
 unit tests in `tests/`.
 
-**The timestep stall.** No whole transistor conversion finishes with the kit's models;
-in the CI run of commit 4d87d6f five of the six conv runs stopped within the first
-microsecond of the supply ramp, and the sixth (fast, low range) at 545 us. The cause was
-found with probed builds of the kit's PSP103 source (design notes, "The timestep
-stall"). The compiled model has no voltage limiting, so a Newton attempt can land
-volts off; in thick oxide the diverged attempt reaches a VDS of 6 V and more, where the
-sg13_hv card's impact-ionisation term (SWIMPACT) multiplies the drain current by more
-than one, and the iterate does not come back; ngspice 45 then starts every smaller
-retry of an OSDI device from that iterate, so one such attempt ends the run.
-`tests/test_stall_cases.py` keeps the smallest cases (the kit's scan flop, and the
-pixel's counter at power-up, `tests/cases/stall_counter_powerup.sp`) and shows each
-part. The conv rows (conv_typical, conv_corners, model_match) and the counter bench stand in
-`signoff/pending` with a reason starting 'tool:' that names the term; the power row is
-unmet by the design. One failure once
-listed there was a circuit fault instead (the skimming trim at slow, design notes,
-section 4).
+**The timestep stall and the step marks.** The kit's compiled PSP103 has no voltage
+limiting, so a Newton attempt can land volts off; in thick oxide the diverged attempt
+reaches a VDS of 6 V and more, where the sg13_hv card's impact-ionisation term
+(SWIMPACT) multiplies the drain current by more than one, and the iterate does not come
+back; ngspice 45 then starts every smaller retry of an OSDI device from that iterate,
+so one such attempt ends the run with "timestep too small" (design notes, "The timestep
+stall"). `tests/test_stall_cases.py` keeps the smallest cases (the kit's scan flop, and
+the pixel's counter at power-up, `tests/cases/stall_counter_powerup.sp`). A probed
+build of the model found the frame's diverged attempts at the comparator's CMPh edges
+and in the DAC's delay chains. After a breakpoint ngspice's first step is a tenth of
+the step before it, about 50 ns after a quiet stretch, and a bridge's edge is no
+breakpoint of its own, so one Newton solve took a whole decision. The step marks
+(`simulate.step_marks`) and the DAC's sequencing as event-driven logic took those
+attempts out, and the frame runs to its end at every corner (design notes, "A frame
+that runs"). The logic's energy run carries step marks too. The transistor counter
+bench still stops at its first count (`signoff/pending`, dr5_dr6_counter), with or
+without marks; in the frame the counter runs as its event-driven model.
 
 **The stand-in.** `scripts/conv_standin.py` copies the kit's models into `build/`,
 sets swimpact = 0 on every MOS card of the copy and runs the conv bench itself through

@@ -229,17 +229,20 @@ it (six runs, 11 to 20 CPU-minutes each).
 
 ## 11. A frame that runs
 
-The whole-frame bench (conv) was rebuilt so that only the blocks that must be
-transistors are: the sequencer is replayed from its own RTL run as digital events
+The whole-frame bench (conv) runs at transistor level only the blocks that must be
+transistors: the sequencer is replayed from its own RTL run as digital events
 (d_source), the column drivers are bridges with the delay and drive their transistor
 cells show into the same line in a short run at the same corner, the row lines are
-digital nodes with the row driver's delay, and the pixel's logic (decision latch, packet
-gate, counter) runs as ngspice's own event-driven models (cells/event/), which take back
-their events when the analog solver rejects a step. Every analog block stays at
-transistor level, the CTIA, array and comparator extracted. The event models pass the
-counter and latch benches' own vectors (counter_event, declatch_event). Each attempt
-below is a run of conv at typical with the kit's models; the stop is where ngspice
-printed "timestep too small".
+digital nodes with the row driver's delay, and the logic that acts in the frame runs as
+ngspice's own event-driven models, which take back their events when the analog solver
+rejects a step: the pixel's logic (decision latch, packet gate, counter) and the DAC's
+sequencing with its shifter (cells/event/dacseq.spice, each switch gate after the
+delays the transistor sequencing shows at the same corner). The static pins' shifters,
+which do not act in the frame, are their held outputs. Every analog block and switch
+stays at transistor level, the CTIA, array and comparator extracted. The event models
+pass the counter and latch benches' own vectors (counter_event, declatch_event).
+Each attempt below is a run of conv at typical with the kit's models; the stop is where
+ngspice printed "timestep too small".
 
 | attempt | stop (kit's models) | cost | kept |
 |---|---|---|---|
@@ -248,22 +251,28 @@ printed "timestep too small".
 | 3. As 2 with the row lines digital | 714.8 us, clock 25, 8 ns before the negedge, cause unrecorded (high range) | 152 s to the stop, 130 timepoints an ordinary clock and 600 a packet clock | the line model is kept |
 | 4. As 3 with `set xtrtol=7`, the analog default, in place of the 1 that XSPICE devices force | 0.26 us, in the supply ramp | | no: on the scratch models over 40 clocks it took half the timepoints but the frame was wrong (packets at clocks 6, 10, 16 in place of 13, 21, 30; VOUT fell to 0.13 V), so trtol 1 is kept for accuracy |
 | 5. As 3, started from the bench's operating point in place of the supply ramp: gmin and source stepping diverge on the kit's models from zero, so the operating point of the same circuit on the scratch models is given to the kit's models as .nodeset (a start for Newton only); the kit's models then solve it with no stepping | high range 375.4 us (clock 30.5, node ibias); low range 139.2 us (clock 11, cause unrecorded) | 73 s and 16 s to the stop | yes: the bench as it stands |
+| 6. As 5, with every Newton iterate beyond 4.5 V on a device printed by a probed scratch build of PSP103 (diagnosis only; its stops fall elsewhere) | diverged attempts, most of them recovered, at almost every CMPh edge in the comparator and at each packet's edges in the DAC's delay chains; of eight stops with the signal moved by 1e-5 of itself (six low range, two high), four were a comparator decision and four the DAC's sequencing at a packet's start or end. In each comparator stop the step after the CMPh edge was 49.6 ns, a tenth of the 496 ns step before the edge, which ngspice takes after a breakpoint; the bridge's edge is no breakpoint, so one Newton solve took the whole decision | 15 to 30 s each | no: diagnosis |
+| 7. As 5 with step marks: a source whose corners are breakpoints 2, 4, ... 512 ns after each edge of RST, INT, CMP and XFR (`simulate.step_marks`) | low range 151.5 us, in the DAC's delay chains at a packet's start; in the probed build no comparator device diverged again over 2.5 ms | | kept |
+| 8. As 7 with the DAC's sequencing and its shifter as event-driven logic, gate edges of 1 ns | low range 151.6 us, the BP mirror's enable (XLE onto XLS's drain) turning on within the 2.4 ns step after BPU's edge | 26 s to the stop | no |
+| 9. As 8 with gate edges of 5 ns (the transistor sequencing's are 0.2 to 0.6 ns) | none: both ranges ran to the end, low range 1919 (N 29, L 63), high range 1903 (N 29, L 47) | 81,839 and 81,834 timepoints, 668 and 663 CPU-seconds | yes |
+| 10. As 9 with the ten static pins' shifters as their held outputs, their leakage from a transistor run of one shifter held high and one held low | none: the same codes | 81,769 timepoints and 455 CPU-seconds (low range) | yes: the bench as it stands |
 
-In the CI run of this cut the frame stopped at slow at clock 54 (high range) and 18 (low
-range). At fast the bench stopped before its frame, in the short transistor run that
-measures the pixel's logic energy: the thick-oxide counter stalled at its first counts
-(60.5 us, node cnt) in both ranges, as the counter bench does (dr5_dr6_counter).
-The stand-in at 19 nA stopped too, at clock 240 of 344 (2911.8 us): the scratch copy
-removes the avalanche that makes a diverged attempt fatal, not every diverged attempt.
+With attempt 9 the same bench ran to the end at slow and fast in both ranges too, 80,930
+to 81,537 timepoints and 556 to 641 CPU-seconds a frame; the codes of every corner are
+in the README's results. The short transistor run that measures the pixel's logic energy
+had stopped at fast at its first counts (60.5 us, node cnt); with step marks after each
+of its sources' edges it runs at every corner. In two block benches the marks did not
+cure the stall, and they were not kept there. The drawn comparator's bench (cmp_alone),
+whose steps are already at most 20 ns with 5 ns clock edges, had stopped at the crossing
+ss_cold_hi (5.0 us, node rsth); with marks after each CMPh edge it ran there with no
+wrong decision, but stopped at ss_bcs (186.6 us, node vrst), which it had passed
+without them. The transistor counter bench with marks after each half-clock edge ran to
+829.4 us in place of 454 us and stopped at node scka (dr5_dr6_counter).
 
-Each stop falls at another place whenever the trajectory changes, as section 6 says of the
-stall: a quiet stretch before a negedge, a compare, the bias node. With the scratch copy of
-the models (swimpact = 0), the same frame runs to its end (the stand-in, README).
-The frame costs about 3.5 CPU-seconds a clock on the scratch models (150 s for the
-first 40 clocks with the start), about 20 CPU-minutes a frame, against the 10-minute aim
-(FC2, pending): the comparator's evaluation and reset edges take about 50 timepoints
-each, a packet clock about 600, and a timepoint costs 15-25 ms with about 330 PSP
-devices (100 of them in the ten static-pin shifters).
+Without the static pins' shifters the frame has about 180 PSP devices and costs about
+5.6 ms a timepoint. A switch gate's edge sets no figure of the frame, so the event
+model's 5 ns edges change no row; the packet bench and the model's packet runs keep
+the transistor sequencing.
 
 ## 12. The model's block runs
 

@@ -72,24 +72,38 @@ unless the row says otherwise. A finding whose run has not been made says so.
 ## 6. Crossed corners
 
 Each block's shortest bench once at the crossings of the specification's ranges, outside
-CI (`make crossed`, benches/crossed.toml; CTIA and array extracted, the rest schematic;
-one nominal run each; the runs of an earlier cut, not rerun on this one). Crossings:
-ss_cold_hi (ss, -20 C, 3.6 / 1.32 V, wcs), ss_hot_lo (ss, 70 C, 3.0 / 1.08 V, wcs),
-ff_hot_lo (ff, 70 C, 3.0 / 1.08 V, bcs), ss_bcs (ss, -20 C, 3.0 / 1.08 V, bcs passives),
-ff_wcs (ff, 70 C, 3.6 / 1.32 V, wcs passives).
+CI (`make crossed`, benches/crossed.toml, with `signoff sim`; CTIA, array and comparator
+extracted, the rest schematic; one nominal run each), on this cut's circuits.
+Crossings: ss_cold_hi (ss, -20 C, 3.6 / 1.32 V, wcs), ss_hot_lo (ss, 70 C, 3.0 / 1.08 V,
+wcs), ff_hot_lo (ff, 70 C, 3.0 / 1.08 V, bcs), ss_bcs (ss, -20 C, 3.0 / 1.08 V, bcs
+passives), ff_wcs (ff, 70 C, 3.6 / 1.32 V, wcs passives).
 
 | bench (limit) | ss_cold_hi | ss_hot_lo | ff_hot_lo | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| detnode mV, low / high (<= 0.5) | 0.196 / 0.075 | 0.038 / 0.088 | 0.138 / 0.190 | 0.142 / 0.210 | 0.205 / 0.110 |
-| ctia_loop worst PM deg (>= 55) | 64.4 | 65.1 | 63.8 | 63.8 | 64.5 |
+| detnode mV, low / high (<= 0.5) | 0.258 / 0.079 | 0.099 / 0.089 | 0.210 / 0.197 | 0.201 / 0.222 | 0.278 / 0.112 |
+| ctia_loop worst PM deg, low / high (>= 55) | 64.4 / 66.3 | 65.3 / 69.8 | 64.0 / 68.3 | 64.6 / 64.2 | 64.7 / 70.2 |
 | ctia_op gm uS (>= 3, DR7) | 4.06 | **2.94** | **2.99** | 4.05 | 3.003 |
-| skim_trim residual nA (<= 0.4) | 0.131 | 0.020 | 0.170 | 0.166 | 0.117 |
+| skim_trim residual nA (<= 0.4) | 0.135 | 0.023 | 0.178 | 0.166 | 0.125 |
 | shifters swing % (>= 90) | 100 | 100 | 100 | 100 | 100 |
-| declatch failures (0), drawn comparator, +-60 mV compares / hold margin ns | 0 / 9.3 | 0 / 17.7 | 0 / 12.2 | 0 / 16.9 | 0 / 8.3 |
-| bias startup error % (<= 1) / settling ms | 1e-4 / 11.25 | 1e-4 / 12.26 | 1e-4 / 11.67 | 1e-4 / 11.27 | 1e-4 / 11.65 |
-| caps_alone %, low / high (+-2) | 0.24 / 0.19 | 0.23 / 0.19 | 0.23 / 0.16 | 0.23 / 0.16 | 0.24 / 0.19 |
-| ctia_alone PM deg, low / high (>= 55) | 64.4 / 60.0 | 63.7 / 64.7 | 62.7 / 61.6 | 64.8 / 56.8 | 63.4 / 64.5 |
-| cmp_alone failures (0), drawn comparator extracted | stalls (5.0 us, rsth) | 0 | 0 | 0 | 0 |
+| declatch failures (0) / hold margin ns | 0 / 9.3 | 0 / 17.7 | 0 / 12.2 | 0 / 16.9 | 0 / 8.3 |
+| bias startup error % (<= 1) / settling ms | 1e-4 / 11.25 | 1e-4 / 12.26 | 1e-4 / 11.67 | 5e-5 / 11.27 | 2e-4 / 11.65 |
+| caps_ratio %, low / high (-3.2 to 4.1) | 0.228 / 0.187 | 0.228 / 0.188 | 0.225 / 0.157 | 0.224 / 0.157 | 0.228 / 0.188 |
+| caps_alone %, low / high (+-2) | 0.237 / 0.195 | 0.235 / 0.194 | 0.232 / 0.164 | 0.233 / 0.164 | 0.236 / 0.195 |
+| ctia_alone PM deg, low / high (>= 55) | 64.4 / 60.0 | 63.7 / 64.7 | 62.6 / 61.4 | 64.8 / 56.7 | 63.3 / 64.4 |
+| cmp_offset shift mV (stretch +-3.9) | -2.50 | -3.00 | -4.75 | -3.25 | -4.25 |
+| cmp_alone failures (0) | stops (5.0 us, rsth) | 0 | 0 | 0 | 0 |
+| rowbuf_line swing % / delay ns | 100 / 9.9 | 100 / 17.3 | 100 / 11.3 | 100 / 18.9 | 100 / 7.5 |
+| packet, four / last / 19 nA against 1 nA %, low range (0.5 / 0.3 / 0.1) | | -0.296 / +0.244 / **-0.144** | | | |
+| packet, the same, high range | | +0.023 / +0.044 / -0.082 | | | |
+| cmp offset shift mV / decision delay ns | | -3.13 / 5.9 | | | |
+| counter failures (0) | | stops (490.4 us, cnta) | | | |
+| conv error %, low / high (<= 25); code against the model | | 13.84 / 13.49; 1709 / 1716 against 1712 / 1715 | | | |
 
 Missed at the crossings: DR7's gm at 70 C and 3.0 V (2.94 uS ss, 2.99 uS ff; listed in
-pending as crossed_ctia_gm). The counter and conv stall as at the locked corners.
+pending as crossed_ctia_gm), and the packet at 19 nA against 1 nA in the low range at
+ss_hot_lo, as at the locked corners (dr3_signal_packet). The drawn comparator alone
+stopped at ss_cold_hi on the timestep stall (5.0 us, node rsth). With step marks after
+each CMPh edge it made no wrong decision there, at ss_hot_lo, ff_hot_lo or ff_wcs, but
+stopped at ss_bcs (186.6 us, node vrst), so the bench keeps no marks and the crossing
+stays listed (crossed_cmp_alone). The transistor counter stops there as at the locked
+corners (dr5_dr6_counter).
