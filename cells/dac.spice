@@ -5,18 +5,24 @@
 
 * The sequencing is logic and the switches are analog, so a whole-frame bench can
 * run the first as event-driven logic (cells/event/dacseq.spice) around the second.
+* The two keep the devices in the order of the single subcircuit they were, which
+* the block benches' runs were made with.
 .subckt dac VDDA VSS S TP BP BH BL TI H0 H1 H2 H3 L0 L1 L2 L3 LM0 LM1
 + VRST VSAT VBP VBN PKh INTh HIRh PKT0h PKT1h PKT2h PKT3h BOOSTh
-XSEQ   VDDA VSS VBN VBP PKh TPS TPV BPU BPD BOOSTh dac_sequencer
+XSEQ   VDDA VSS VBN VBP PKh INTh HIRh PKT0h PKT1h PKT2h PKT3h
++      TPS TPV BPU BPD BOOSTh INTb HIRb PKT0b PKT1b PKT2b PKT3b dac_sequencer
 XSW    VDDA VSS S TP BP BH BL TI H0 H1 H2 H3 L0 L1 L2 L3 LM0 LM1
-+      VRST VSAT VBN INTh HIRh PKT0h PKT1h PKT2h PKT3h TPS TPV BPU BPD dac_switches
++      VRST VSAT VBN INTh HIRh PKT0h PKT1h PKT2h PKT3h INTb HIRb PKT0b PKT1b PKT2b PKT3b
++      TPS TPV BPU BPD dac_switches
 .ends dac
 
 
 * ------------------------------------------------------------
-* Sequencing: packet request to the switch gates and the boost
+* Sequencing: packet request to the switch gates and the boost,
+* and the control lines' complements
 * ------------------------------------------------------------
-.subckt dac_sequencer VDDA VSS VBN VBP PKh TPS TPV BPU BPD BOOSTh
+.subckt dac_sequencer VDDA VSS VBN VBP PKh INTh HIRh PKT0h PKT1h PKT2h PKT3h
++ TPS TPV BPU BPD BOOSTh INTb HIRb PKT0b PKT1b PKT2b PKT3b
 
 * packet input buffer
 XIP1P  PKb    PKh    VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
@@ -24,6 +30,20 @@ XIP1N  PKb    PKh    VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, n
 XIP2P  P      PKb    VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
 XIP2N  P      PKb    VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
 
+
+* local complements
+XIINP  INTb   INTh   VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
+XIINN  INTb   INTh   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
+XIHRP  HIRb   HIRh   VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
+XIHRN  HIRb   HIRh   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
+XIK0P  PKT0b  PKT0h  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
+XIK0N  PKT0b  PKT0h  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
+XIK1P  PKT1b  PKT1h  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
+XIK1N  PKT1b  PKT1h  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
+XIK2P  PKT2b  PKT2h  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
+XIK2N  PKT2b  PKT2h  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
+XIK3P  PKT3b  PKT3h  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
+XIK3N  PKT3b  PKT3h  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
 
 * Each delay node ramps on a starved current into the gates of a long, narrow
 * first restore stage, which draws at most 3 uA while the node crosses. Its
@@ -96,21 +116,8 @@ XIBON  BOOSTh BOOSTb VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ drives the CTIA boo
 * Switches: top plate, bottom plates, range and trim legs
 * ------------------------------------------------------------
 .subckt dac_switches VDDA VSS S TP BP BH BL TI H0 H1 H2 H3 L0 L1 L2 L3 LM0 LM1
-+ VRST VSAT VBN INTh HIRh PKT0h PKT1h PKT2h PKT3h TPS TPV BPU BPD
-
-* local complements
-XIINP  INTb   INTh   VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
-XIINN  INTb   INTh   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
-XIHRP  HIRb   HIRh   VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
-XIHRN  HIRb   HIRh   VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
-XIK0P  PKT0b  PKT0h  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
-XIK0N  PKT0b  PKT0h  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
-XIK1P  PKT1b  PKT1h  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
-XIK1N  PKT1b  PKT1h  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
-XIK2P  PKT2b  PKT2h  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
-XIK2N  PKT2b  PKT2h  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
-XIK3P  PKT3b  PKT3h  VDDA VDDA sg13_hv_pmos w=1u   l=0.45u $ minimum inverter, no static current
-XIK3N  PKT3b  PKT3h  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u $ minimum inverter, no static current
++ VRST VSAT VBN INTh HIRh PKT0h PKT1h PKT2h PKT3h INTb HIRb PKT0b PKT1b PKT2b PKT3b
++ TPS TPV BPU BPD
 
 * top-plate switches
 XTS    TP     tps    S    VSS  sg13_hv_nmos w=0.5u l=0.45u $ small charge injection into S

@@ -2,13 +2,13 @@
 * pixel.spice  Nyalux unit cell, the blocks joined
 * ============================================================
 * pixel_analog is the analog path, from the static pins at 3.3 V and the column
-* lines to the decision DEC and back from the DAC's switch gates; pixel_core adds
-* the static pins' shifters, the DAC's sequencing and its shifter from the packet
-* request PK, and pixel the 1.2 V logic that answers the comparator.
+* lines to the decision DEC and back from the DAC's switch gates and complements;
+* pixel_core adds the static pins' shifters, the DAC's sequencing and its shifter
+* from the packet request PK, and pixel the 1.2 V logic that answers the comparator.
 
 .subckt pixel_analog VDDA VDDSK VDDD VSS DET VRST VSAT VTH VBP VCP VCN VBN VSKP VSKC
 + RSTh INTh CMPh HIRh SKT4h SKT3h SKT2h SKT1h SKT0h PKT3h PKT2h PKT1h PKT0h DEC
-+ TPS TPV BPU BPD BOOSTh
++ TPS TPV BPU BPD BOOSTh INTb HIRb PKT3b PKT2b PKT1b PKT0b
 
 * skimming source
 XSKIM  VDDSK VSS DET VSKP VSKC SKT4h SKT3h SKT2h SKT1h SKT0h skim
@@ -17,7 +17,8 @@ XSKIM  VDDSK VSS DET VSKP VSKC SKT4h SKT3h SKT2h SKT1h SKT0h skim
 XCTIA  VDDA VSS S DET VOUT VRST CX VBP VCP VCN VBN RSTh INTh HIRh BOOSTh ctia
 XCAPS  S VOUT CX TP BP BH BL TI H0 H1 H2 H3 L0 L1 L2 L3 LM0 LM1 VRST VSS caps
 XDAC   VDDA VSS S TP BP BH BL TI H0 H1 H2 H3 L0 L1 L2 L3 LM0 LM1
-+      VRST VSAT VBN INTh HIRh PKT0h PKT1h PKT2h PKT3h TPS TPV BPU BPD dac_switches
++      VRST VSAT VBN INTh HIRh PKT0h PKT1h PKT2h PKT3h INTb HIRb PKT0b PKT1b PKT2b PKT3b
++      TPS TPV BPU BPD dac_switches
 
 * comparator with CDS
 XCMP   VDDA VSS VOUT VTH VRST CMPh RSTh Q QB cmp
@@ -51,11 +52,12 @@ XLPK0  VDDD VDDA VSS PKT0    PKT0h ls_up
 * analog path
 XANA   VDDA VDDSK VDDD VSS DET VRST VSAT VTH VBP VCP VCN VBN VSKP VSKC
 +      RSTh INTh CMPh HIRh SKT4h SKT3h SKT2h SKT1h SKT0h PKT3h PKT2h PKT1h PKT0h DEC
-+      TPS TPV BPU BPD BOOSTh pixel_analog
++      TPS TPV BPU BPD BOOSTh INTb HIRb PKT3b PKT2b PKT1b PKT0b pixel_analog
 
 * packet request up to 3.3 V and the DAC's sequencing
 XLPKT  VDDD VDDA VSS PK PKh ls_up
-XSEQ   VDDA VSS VBN VBP PKh TPS TPV BPU BPD BOOSTh dac_sequencer
+XSEQ   VDDA VSS VBN VBP PKh INTh HIRh PKT0h PKT1h PKT2h PKT3h
++      TPS TPV BPU BPD BOOSTh INTb HIRb PKT0b PKT1b PKT2b PKT3b dac_sequencer
 CWPK   PKh   VSS 1f   $ estimated wire load, packet request to the DAC
 
 .ends pixel_core

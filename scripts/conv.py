@@ -325,7 +325,8 @@ Xbias    vdda vdda 0 ibias vbp vcp vcn vbn vskp vskc bias
 * packet request, one in two clocks, for XFR's half clock
 Vpk      pk      0 pulse(0 {vddd} {start} 2n 2n {high} {cycle})
 Xls      vddd_q  vdda_q 0 pk pkh ls_up
-Xseq     vdda_q  0 vbn vbp pkh tps tpv bpu bpd boost dac_sequencer
+Xseq     vdda_q  0 vbn vbp pkh 0 0 0 0 0 0 tps tpv bpu bpd boost
++        intb hirb pkt0b pkt1b pkt2b pkt3b dac_sequencer
 
 * switch gates, estimated
 {loads}
@@ -414,14 +415,24 @@ def characterise_dacseq(corner, workdir):
     return dacseq_figures(spicelog.read_figures(simulate.ngspice(deck_path)), corner)
 
 
-def dacseq_text(figures):
+def dacseq_rout(figures):
+    """One drive resistance for every gate the event models drive: the largest of
+    the sequencing's minimum inverters."""
+    return max(figures[f"{name}_rout"] for name, _, _ in DACSEQ_OUTPUTS)
+
+
+def dacseq_text(figures, levels, int_delay):
     """The DAC's sequencing as event-driven logic with the transistor run's delays
-    and drive, one drive resistance for all five gates (the largest)."""
+    and drive; INT's complement follows the column line's delay (`int_delay`), and
+    the static pins' complements their levels."""
     timing = " ".join(f"{name}_{edge}={figures[f'{name}_{edge}']:.4g}"
                       for name, _, _ in DACSEQ_OUTPUTS for edge in ("rise", "fall"))
-    rout = max(figures[f"{name}_rout"] for name, _, _ in DACSEQ_OUTPUTS)
-    return (f"Xseq     vdda 0 pk_d tps tpv bpu bpd boost dac_sequencer_event\n"
-            f"+        {timing}\n+        edge={DACSEQ_EDGE:.3g} rout={rout:.4g}")
+    statics = " ".join("one" if levels[name] else "zero"
+                       for name in ("hir", "pkt0", "pkt1", "pkt2", "pkt3"))
+    return (f"Xseq     vdda 0 pk_d int_d {statics}\n"
+            f"+        tps tpv bpu bpd boost intb hirb pkt0b pkt1b pkt2b pkt3b dac_sequencer_event\n"
+            f"+        {timing}\n+        int_delay={int_delay:.4g} edge={DACSEQ_EDGE:.3g} "
+            f"rout={dacseq_rout(figures):.4g}")
 
 
 # ----------------------------------------------------------------------------
@@ -511,7 +522,7 @@ def static_pins(vdd, levels, dacseq):
     Their leakage is counted from the transistor run (static_shifters_w)."""
     sources = " ".join("one" if levels[name] else "zero" for name in STATIC_PINS)
     outputs = " ".join(f"{name}h_s" for name in STATIC_PINS)
-    rout = max(dacseq[f"{name}_rout"] for name, _, _ in DACSEQ_OUTPUTS)
+    rout = dacseq_rout(dacseq)
     lines = ["aone     one     level_one", ".model level_one d_pullup",
              "azero    zero    level_zero", ".model level_zero d_pulldown",
              f"astatic  [{sources}] [{outputs}] static_out",
@@ -584,7 +595,7 @@ Xbias    vdda_b vddsk 0 ibias vbp vcp vcn vbn vskp vskc bias
 * Pixel: the analog path at transistor level
 Xcore    vdda vddsk vddd 0 det vrst vsat vth vbp vcp vcn vbn vskp vskc rsth inth cmph
 +        hirh skt4h skt3h skt2h skt1h skt0h pkt3h pkt2h pkt1h pkt0h dec
-+        tps tpv bpu bpd boost pixel_analog
++        tps tpv bpu bpd boost intb hirb pkt3b pkt2b pkt1b pkt0b pixel_analog
 
 * Pixel: the logic that answers the comparator and the DAC's sequencing,
 * event-driven, with bridges at the decision DEC, the DAC's switch gates and the
@@ -592,7 +603,7 @@ Xcore    vdda vddsk vddd 0 det vrst vsat vth vbp vcp vcn vbn vskp vskc rsth inth
 adec     [dec]    [dec_d]  decision_in
 .model decision_in adc_bridge in_low={vddd / 2} in_high={vddd / 2} rise_delay=1n fall_delay=1n
 Xpkg     vddd 0 dec_d xfr stg pk_d pkgate_event
-{dacseq_text(dacseq)}
+{dacseq_text(dacseq, static_levels(high_range, skim_code, packet_code), drivers['inth']['delay_s'])}
 apk      [pk_d]   [pk]     request_out
 .model request_out dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n
 Cpk      pk      0 1f

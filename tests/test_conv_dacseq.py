@@ -76,10 +76,12 @@ def test_delays_drive_and_energy_of_a_known_run():
 
 def test_the_event_model_takes_each_delay_and_the_largest_drive_resistance():
     figures = conv.dacseq_figures(sequencing_log(), CORNER)
-    text = conv.dacseq_text(figures)
+    text = conv.dacseq_text(figures, conv.static_levels(1, 0, 0b0101), 3.1e-9)
     assert "tps_rise=1e-07" in text and "tps_fall=5e-09" in text
     assert "bpd_rise=1.03e-07" in text
+    assert "int_delay=3.1e-09" in text
     assert f"rout={figures['tps_rout']:.4g}" in text
+    assert text.split()[5:10] == ["one", "one", "zero", "one", "zero"]
 
 
 def test_a_quiet_clock_that_draws_more_than_a_packet_fails():

@@ -51,18 +51,19 @@ flow under `FLOW_HOME` and the IHP kit under `PDK_ROOT` are part of the machine 
 
 | command | what it does |
 |---|---|
-| `make conv` | the main job: the model's block runs with the skimming and packet trims, then one whole transistor conversion of 10 nA in the high range at the typical corner, read from DOUT, with its power by part and the model's code at the same corner; about 10 CPU-minutes |
+| `make conv` | the main job: the model's block runs with the skimming and packet trims, then one whole transistor conversion of 10 nA in the high range at the typical corner, read from DOUT, with its power by part and the model's code at the same corner; about 9 CPU-minutes, 6 of them the frame |
 | `make test` | builds the sequencer and the drawn blocks' GDS, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 Longer runs outside CI: `make standin` (the stand-in's whole frame at typical, high
-range, 17 to 35 CPU-minutes by the machine), `make standin-all` (the stand-in at every
+range, a cross-check on scratch models), `make standin-all` (the stand-in at every
 corner and range), `make model-records` (the model's DNL at 256 hits a code, SNR over
 10,000 frames and the transfer curve over every code), and `make crossed` or
 `signoff sim benches/crossed.toml BENCH --corner NAME` (each block's shortest bench at
 the crossed corners of the specification's ranges; the locked corners stay as they are).
-The stand-in's frame is recorded in section 3, and the crossed runs made so far in
-`signoff/pending` (the rows starting crossed_); `make standin-all` and
-`make model-records` have not been run on this cut, so their results are not recorded.
+The crossed runs of this cut are recorded in the review table ("Nyalux review
+results", section 6) and their misses in `signoff/pending` (the rows starting crossed_);
+`make standin`, `make standin-all` and `make model-records` have not been run on this
+cut, so their results are not recorded for it.
 
 The project needs `signoff`, the sign-off command installed on the machine. Only its
 last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything that
@@ -85,36 +86,36 @@ stand-in. Single benches are rerun with
 | cmp | cmp_alone.failures | 0 | 0 | 0 | 0 |
 | cmp | offset shift, ramp's first step less VMID (mV), printed by cmp_alone | aim 3.9 | -3.75 | -3.25 | -4.25 |
 
-**Whole conversion.** With the kit's models no frame finishes (section 6): at typical
-the frame stopped 375.4 us in (clock 30.5 of 344) in the high range and 139.2 us in
-(clock 11) in the low range (`signoff sim signoff/nyalux.toml conv`, this cut). The
-stand-in (scratch models with swimpact = 0; signs nothing; CTIA, array and comparator
-extracted) ran the same frame at typical, high range, 10 nA to its end: code 1903
-(N = 29, L = 47) against 1983.5 from the transfer formula, error 4.06 %, the counter's
-N equal to the 29 packets the DAC took; power 1.61 uW (cell VDDA 1.589, cell VDDD
-0.0002, logic 0.005, bias share 0.002, driver share 0.017 uW) against the 1.5 uW row;
-59,350 timepoints, 16.8 and 19.7 CPU-minutes in two runs on a faster machine (`make
-standin`, earlier cuts of the same circuit), 31.0 CPU-minutes for the same 59,350 on a
-slower machine (CI run of commit c2eb957), and 26.0 for the frame (29.1 for the whole
-bench) on that slower machine in `make standin` on this cut, with the same code, against
-the 10-minute aim (FC2, pending); so the stand-in's frame runs outside CI. The model at the same corner, on block runs made
-inside the same bench, read 1903 too: standin_match_lsb = 0. At 19 nA (a project figure)
-the stand-in stopped too, at clock 240 (2911.8 us); its power from the clocks it reached,
-completed by estimates, is 1.89 uW (cell VDDA 1.863 uW). With the kit's models the CI run
-of this cut stopped the frame at slow at clock 54 (high range) and 18 (low range); at
-fast the bench stopped before the frame, in its short transistor run of the counter.
-The whole CI run (`.ci/run` on a fresh clone of commit 36769af, green: caps, cmp and ctia
-SIGNOFF PASS, nyalux SIGNOFF OPEN, the stand-in's frame passed) took 107.3 CPU-minutes
-and 17.5 minutes on 8 cores. The same run of commit c2eb957, with the same figures, took
-213.7 CPU-minutes and 41.6 minutes on 8 cores of a slower machine, above the 180
-CPU-minute budget. With the stand-in's frame out of CI and the sequencer's two benches
-in, the CI run of commit d3479e3 on that slower machine took 161.3 CPU-minutes (user and
-system) and 23.8 minutes on 8 cores; its flow bench failed within seconds (the fault and
-its fix are in the design notes, section 10), and the flow costs 3.5 CPU-minutes more, so
-about 165 in all. The nyalux configuration is most of it: the model's ten runs about
-31 CPU-minutes, the packet bench 32, the six conv runs, which stop, 30, the skimming
-trim's 27 runs 18 (the span of each run folder in a signoff run of commit 6000c82, the
-same circuits and benches).
+**Whole conversion**, `signoff sim signoff/nyalux.toml conv --corner CORNER` on this
+cut with the kit's models (CTIA, array and comparator extracted, the rest schematic;
+the logic that acts in the frame as event-driven models, section 6). Every frame ran to
+its end. Figures are low / high range at 2.5 / 10 nA, against 1983.5 from the transfer
+formula:
+
+| figure | limit | typical | slow | fast |
+|---|---|---|---|---|
+| code (N, L) | | 1919 (29, 63) / 1903 (29, 47) | 1830 (28, 38) / 1764 (27, 36) | 2153 (33, 41) / 2101 (32, 53) |
+| error_pct (conv_typical, conv_corners) | <= 10 at typical, <= 25 | 3.25 / 4.06 | 7.74 / 11.07 | 8.54 / 5.92 |
+| packets the DAC took, equal to N | | 29 / 29 | 28 / 27 | 33 / 32 |
+| model's code at the corner | | 1924 / 1902 | 1834 / 1763 | 2157 / 2101 |
+| match_lsb, high range (model_match) | <= 3 | 1 | 1 | 0 |
+| power_uw (power) | <= 1.5 at typical | **1.614** / **1.614** | 1.410 / 1.402 | 1.883 / 1.873 |
+| timepoints | | 67,304 / 68,338 | 67,945 / 68,818 | 68,662 / 69,412 |
+| frame CPU-seconds | aim 600 (FC2) | 341 / 335 | 337 / 349 | 339 / 346 |
+
+The error follows C_INT's corner (wcs at slow, bcs at fast), which the formula takes at
+its nominal value. In the low range the model and the frame differ by 4 to 5 LSB at
+every corner (the match row is the high range's); at typical the frame ended stage 1
+with one packet fewer than the model and its held residue (VOUT 1.577 V) read L = 63.
+Power by part at typical, high range (uW): cell VDDA 1.546, the DAC's sequencing 0.044,
+the column drivers' share 0.017, logic 0.005, the bias block's share 0.002, cell VDDD
+0.0002, the static pins' shifters below 0.0001; the row misses by 0.11 uW (section 7 of
+the design notes has the arithmetic). Earlier variants of the bench (other step marks
+and step limit, the static pins' shifters at transistor level, another gate drive) read
+the same codes, except 1913 in place of 1919 in the low range at typical and 1829 in
+place of 1830 at slow. The stand-in (`make standin`, scratch models with swimpact = 0)
+signs nothing and is kept as a cross-check; its last recorded frame, at typical in the
+high range on an earlier cut, read 1903 too.
 
 **Model**, `signoff sim signoff/nyalux.toml model --corner CORNER` on this cut (block
 runs with the CTIA, array and comparator extracted, then the SystemVerilog model in
@@ -176,9 +177,9 @@ schematic), except where a row names another run:
 | skim_residual_mismatch | worst of 8 samples a corner (nA) | <= 0.4 | 0.230 at worst over the 24 samples (fast); 0.005 at best | | | skim_trim |
 | cmp_leakage | CDS switch leakage (pA) | <= 0.2 | 0.0017 | 0.0014 | 0.0032 | cmp |
 | latch_checks | decision latch failures | 0 | 0 | 0 | 0 | declatch, CI run of commit 4d87d6f, with +-60 mV compares (the +-20 mV compares of 4a57efb read 1 failure at each corner: inside the drawn comparator's offset) |
-| conv_typical, conv_corners, power | whole conversion | <= 10 %, <= 25 %, <= 1.5 uW | stops (section 6) | stops | stops | conv |
+| conv_typical, conv_corners, power | whole conversion, low / high range | <= 10 %, <= 25 %, <= 1.5 uW | 3.25 / 4.06 %, **1.614** uW | 7.74 / 11.07 % | 8.54 / 5.92 % | conv, this cut |
 | inl, dnl, snr | model | <= 4 LSB, <= 0.6 LSB, >= 72 dB | section 3, "Model" | | | model |
-| model_match | model against the whole conversion | <= 3 LSB | the conversion stops; the stand-in reads 0 (standin_match_lsb) | | | conv |
+| model_match | model against the whole conversion, high range | <= 3 LSB | 1 | 1 | 0 | conv, this cut |
 
 CTIA operating point (ctia_op, extracted CTIA): gm 3.43 / 4.05 / 3.00 uS, output
 branch 44.4 / 42.6 / 46.1 nA, gain 82.2 / 83.1 / 81.4 dB, quiescent power 1.21 / 1.09 /
@@ -302,7 +303,8 @@ the lines' loads, the row lines as digital nodes with the row drivers' delay, an
 logic that acts in the frame as ngspice's own event-driven models (`cells/event/`),
 which take back their events when the analog solver rejects a step: the decision latch,
 packet gate and counter, and the DAC's sequencing, whose switch gates follow PK after
-the measured delays with 5 ns edges. The static pins' shifters, which do not act in the
+the measured delays with 5 ns edges, with the complements of INT, HIR and the packet
+trim. The static pins' shifters, which do not act in the
 frame, are their held outputs through the same drive. The `counter_event` and
 `declatch_event` benches hold the pixel's logic models to the counter and latch
 benches' own vectors. A source whose corners are breakpoints 2, 8, 32, 128 and 512 ns after
@@ -347,10 +349,10 @@ without marks; in the frame the counter runs as its event-driven model.
 sets swimpact = 0 on every MOS card of the copy and runs the conv bench itself through
 `signoff sim`, with the bench's header pointed at the copy. It signs nothing: its
 figures are printed with the prefix `standin_` and no row reads them. Impact ionisation
-at the pixel's biases multiplies a drain current by less than about 1e-4. `make standin`
-runs the whole frame at typical in the high range, outside CI, whose budget its 17 to
-35 CPU-minutes do not fit (design review, RV4: a frame at most 10 CPU-minutes); it passes
-when its code is within 10 % of the formula and the counter read as many packets as the
+at the pixel's biases multiplies a drain current by less than about 1e-4. Now that the
+frame runs on the kit's models, the stand-in is a cross-check outside CI: `make standin`
+runs the whole frame at typical in the high range; it passes when its code is within
+10 % of the formula and the counter read as many packets as the
 DAC took, a miss passes only while `signoff/pending` lists it (`standin_frame`), and a pass while it
 is listed fails, so the list stays true. The scratch copy removes the avalanche that
 makes a diverged attempt fatal, not the diverged attempts themselves (design notes).

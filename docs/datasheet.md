@@ -8,12 +8,15 @@ bits), then the held residue is converted by a 64-step single slope (lower 6 bit
 
 Sources of the figures. Unless a line names another run, every figure below comes from
 the CI run of commit 6ebb52f (`.ci/run` on a fresh clone: `signoff run` on each
-configuration, the values of each row at each corner as that run printed them). The pixel
-rows run with the CTIA, the capacitor array and the comparator extracted from their
-layouts (capacitance only) and every other block as its schematic netlist; rows marked
-"drawn" judge one extracted block alone; rows of the model come from the real-number
-model on block runs at the same corner; the stand-in is the conversion bench on a scratch
-copy of the kit's models with impact ionisation off, and signs nothing. What is unmet or
+configuration, the values of each row at each corner as that run printed them). The whole
+conversion's rows (conv_typical, conv_corners, model_match, power) and the power by part
+come from `signoff sim signoff/nyalux.toml conv` at each corner on this cut's circuits,
+with the kit's models. The pixel rows run with the CTIA, the capacitor array and the
+comparator extracted from their layouts (capacitance only) and every other block as its
+schematic netlist; rows marked "drawn" judge one extracted block alone; rows of the
+model come from the real-number model on block runs at the same corner; the stand-in is
+the conversion bench on a scratch copy of the kit's models with impact ionisation off,
+and signs nothing. What is unmet or
 not built is listed in `signoff/pending` with its reason; section 5 names the misses.
 
 ## 1. Summary
@@ -26,7 +29,8 @@ not built is listed in `signoff/pending` with its reason; section 5 names the mi
 | supplies | VDDA 3.3 V (3.0 to 3.6), VDDD 1.2 V (1.08 to 1.32), VDDSK for the skimming source at VDDA's level | specification |
 | temperature | -20 to 70 C | specification |
 | trims | skimming, 5 bits of about 0.2 nA; packet, 4 bits of 0.5 % of the packet | specification; section 7 |
-| power, typical | 1.61 uW at 10 nA, high range (stand-in; the row asks at most 1.5 uW, unmet) | make standin, circuits of this cut |
+| power, typical | 1.614 uW at 10 nA in both ranges (the row asks at most 1.5 uW, unmet) | conv, whole frame on the kit's models |
+| whole conversion at 10 nA (high) / 2.5 nA (low) | within 3.3 to 11.1 % of the transfer formula at every corner (at most 10 % at typical, 25 % at every corner); the model within 1 LSB in the high range | conv |
 | INL | at most 1.67 LSB at every corner, both ranges (at most 4) | model |
 | DNL | at most 0.44 LSB at the slow corner, -20 and 70 C (at most 0.6) | model |
 | SNR at 19 nA, high range | 75.9 to 76.9 dB over the corners (at least 72), an estimate from .noise | model |
@@ -126,35 +130,43 @@ printed and gate nothing.
 | caps_packet_ratio_drawn | caps_alone.ratio_error_pct | % | >= -2 and <= 2 | 0.181 / 0.234 | 0.195 / 0.236 | 0.164 / 0.233 |
 | cmp_decisions_drawn | cmp_alone.failures |  | <= 0 | 0 | 0 | 0 |
 | ctia_pm_drawn | ctia_alone.pm_deg | deg | >= 55 | 61.04 / 63.28 | 60.06 / 64.58 | 61.30 / 62.47 |
+| conv_typical | conv.error_pct | % | <= 10 | 4.06 / 3.25 | - | - |
+| conv_corners | conv.error_pct | % | <= 25 | 4.06 / 3.25 | 11.07 / 7.74 | 5.92 / 8.54 |
+| model_match | conv.match_lsb | LSB | <= 3 | 1 | 1 | 0 |
+| power | conv.power_uw | uW | <= 1.5 | 1.614 / 1.614 | - | - |
 
 Misses: dr3_last_packet at slow, low range (+0.476 % against 0.3 %), dr3_signal_packet
 at typical, slow and fast, low range, and at fast, high range (down to -0.201 % against
 0.1 %), the stretch rows dnl_stretch (0.438 LSB against 0.4), snr_stretch (75.9 to 76.9
-dB against 77) and cmp_shift_mismatch (down to -18.75 mV against 3.9 mV). The whole
-transistor conversion (conv_typical, conv_corners, model_match, power) does not finish
-with the kit's models (README, "The timestep stall"); the stand-in's whole frame at
-typical, high range, 10 nA reads 1903 (N 29, L 47) against 1983.5 from the formula, an
-error of 4.06 % (at most 10 %), and the model at the same corner reads 1903 too
-(`make standin` on the circuits of this cut).
+dB against 77) and cmp_shift_mismatch (down to -18.75 mV against 3.9 mV), and power at
+typical (1.614 uW against 1.5 uW). The whole conversion runs to the end of its frame
+with the kit's models at every corner in both ranges. Its codes (high / low range) are
+1903 / 1919 at typical, 1764 / 1830 at slow and 2101 / 2153 at fast against 1983.5 from
+the formula, and the model at the same corner reads 1902 / 1924, 1763 / 1834 and
+2101 / 2157; the error follows C_INT's corner, which the formula takes at its nominal
+value.
 
 ## 6. Power by part
 
-From the stand-in's whole frame at typical, high range, 10 nA (`make standin` on the
-circuits of this cut; scratch models, signs nothing), less the detector, the skimming current and
-the shared sequencer, as the power row counts it:
+From the whole frame at typical, 10 nA, with the kit's models (conv), less the
+detector, the skimming current and the shared sequencer, as the power row counts it;
+high and low range agree to 0.0001 uW:
 
 | part | uW |
 |---|---|
-| cell, VDDA (CTIA, DAC and boost, comparator, shifters) | 1.589 |
+| cell, VDDA (CTIA, the DAC's switches and boost, comparator, the decision's shifter) | 1.546 |
+| the DAC's sequencing and the packet request's shifter, from their transistor run | 0.044 |
+| the static pins' shifters' leakage, from their transistor run | below 0.0001 |
 | cell, VDDD | 0.0002 |
 | logic (latch, packet gate, counter, from their transistor run) | 0.005 |
 | bias block, 1/256 | 0.002 |
 | column drivers, 1/256 | 0.017 |
-| total | 1.613 (at most 1.5: unmet) |
+| total | 1.614 (at most 1.5: unmet) |
 
 The CTIA's quiescent draw is 1.21 uW of it at typical (ctia_op, README "Results") and
-each packet's boost takes about 8.4 pC from VDDA. At 19 nA a stand-in frame stopped at
-clock 240; completed by estimates its power is 1.89 uW (README, "Results").
+each packet's boost takes about 8.4 pC from VDDA. At slow the frame draws 1.40 to 1.41
+uW and at fast 1.87 to 1.88 uW. At 19 nA a stand-in frame of an earlier cut stopped at
+clock 240; completed by estimates its power was 1.89 uW (not rerun on the kit's models).
 
 ## 7. Trim procedure
 
@@ -188,5 +200,6 @@ trimmed out; every seeded sample of the array lies within 0.05 to 0.42 %
 The 2x2 shared-pixel tile with its column readout is not built (`signoff/pending`,
 tile_2x2), nor are the detector's park line and the held bias of the boost legs (the
 review table, "Nyalux review results", DC2 and DC1); `signoff/pending` lists each unmet
-row with its reason. `make standin-all`, `make model-records` and `make crossed` were not run
-on this cut.
+row with its reason. `make standin`, `make standin-all` and `make model-records` were
+not run on this cut; the crossed corners were (review table, "Nyalux review results",
+section 6).

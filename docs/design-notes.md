@@ -103,7 +103,7 @@ same instant as 10, and why any small change of the trajectory moves the stop.
 | failure | cause | fix |
 |---|---|---|
 | The kit's scan flop stops at 3 of 5 temperatures | In thin oxide, the source/drain partition of the gate-to-channel current (IGINV, the `x < 1e-3` switch of the series and exact forms) gives a wrong derivative where an on device's VDS settles through about 0.3 to 2 mV, and the attempt diverges | With the partition held at its series form in a scratch build, the flop ran at all 5 temperatures. The pixel's 1.2 V logic is now built of thick-oxide devices, which have no gate-channel current (IGINV = 0) and lower leakage at 70 C |
-| The thick-oxide pixel, the counter and the packet bench still stop | A diverged attempt (above) reaches VDS of 6 V and more, where the sg13_hv card's impact ionisation multiplies by more than one | None in the design: the smallest thick-oxide case is the counter powered up alone (tests/cases/stall_counter_powerup.sp), which stops 0.36 us in with the kit's models and runs to its end with swimpact = 0 in a scratch copy. With swimpact = 0 in a scratch copy, the whole frame ran with no stall (stand-in runs below). The conv rows stand in signoff/pending with a reason starting 'tool:' that names the term. The stand-in `make standin` (scripts/conv_standin.py) runs the conv bench's own code on that scratch copy; it signs nothing |
+| The thick-oxide pixel, the counter and the packet bench still stop | A diverged attempt (above) reaches VDS of 6 V and more, where the sg13_hv card's impact ionisation multiplies by more than one | None in the design: the smallest thick-oxide case is the counter powered up alone (tests/cases/stall_counter_powerup.sp), which stops 0.36 us in with the kit's models and runs to its end with swimpact = 0 in a scratch copy. With swimpact = 0 in a scratch copy, the whole frame ran with no stall (the stand-in `make standin`, scripts/conv_standin.py, which signs nothing). The frame itself now runs to its end on the kit's models, with fewer devices and edges in its Newton solves (section 11); the counter bench keeps a reason starting 'tool:' that names the term |
 | Bench source edges slowed from 5 ns to 200 ns did not cure the counter bench | The divergence does not need a fast edge: it starts at ordinary steps | The counter bench with 200 ns edges stopped at 48 us with the kit's models (against 454 us with 5 ns) |
 | The counter bench read 32 where 64 was due, on the scratch copy | At a CNT edge (88.5 clocks in), the solver moved the stop latch (STOP, STOPB) to its other state within one 1.2 ns step in which none of its inputs had moved: the same unlimited Newton step, now landing in the other state of a bistable pair instead of stalling | Open. The stand-in's codes are therefore checked against the transfer formula and read as a stand-in only; a latch that flips with no input change is a simulator artifact, not a design fault, and it is listed |
 | The whole-frame operating point fails with every node non-finite | The same divergence during gmin and source stepping | The frame starts from zero with the supplies ramped over 1 us, and the sequencer holds reset for 400 us while the bias settles |
@@ -118,7 +118,7 @@ named; no new simulation).
 
 | budget | missed by | what it serves | analysis |
 |---|---|---|---|
-| CTIA quiescent 1.0 uW | 1.21 uW at typical (ctia_op) | the power row, 1.5 uW for the whole pixel at typical | gm >= 3 uS at 70 C (DR7) needs about 280 nA of tail on sg13_hv PMOS in weak inversion, and the output branch >= 35 nA: 370 nA from 3.3 V is 1.22 uW, so the budget cannot be met with the DR7 figure kept. With the plan's other parts (boost 0.08, comparator and shifters 0.12, latch and counter 0.05, shared 0.05 uW) the pixel comes to 1.51 uW and the plan's 0.2 uW margin is spent; on top come the boost, 8.4 pC from VDDA a packet in the high range (packet bench, typical; 9.2 pC in the low range) or about 0.21 uW at 10 nA (31 packets a frame, 240 frames a second) against the plan's 0.08, and the DAC, 2.03 pC a packet or about 0.05 uW. By this arithmetic the pixel comes to about 1.69 uW at 10 nA: the power row is missed by the design, not only unmeasured, unless the boost is shortened (section 9) and the CTIA's tail cut; it is judged by the whole conversion (pending) |
+| CTIA quiescent 1.0 uW | 1.21 uW at typical (ctia_op) | the power row, 1.5 uW for the whole pixel at typical | gm >= 3 uS at 70 C (DR7) needs about 280 nA of tail on sg13_hv PMOS in weak inversion, and the output branch >= 35 nA: 370 nA from 3.3 V is 1.22 uW, so the budget cannot be met with the DR7 figure kept. With the plan's other parts (boost 0.08, comparator and shifters 0.12, latch and counter 0.05, shared 0.05 uW) the pixel comes to 1.51 uW and the plan's 0.2 uW margin is spent; on top come the boost, 8.4 pC from VDDA a packet in the high range (packet bench, typical; 9.2 pC in the low range) or about 0.21 uW at 10 nA (31 packets a frame, 240 frames a second) against the plan's 0.08, and the DAC, 2.03 pC a packet or about 0.05 uW. By this arithmetic the pixel comes to about 1.69 uW at 10 nA: the power row is missed by the design, not only unmeasured, unless the boost is shortened (section 9) and the CTIA's tail cut. The whole conversion on the kit's models reads 1.614 uW at typical in both ranges (conv, section 11; pending) |
 | BOOST gm 25 uS | 13.1 uS at typical (ctia_op) | DR1 and DR3: the packet's charge taken in without S moving | shown by the packet rows it serves, not by gm: four packets 0.004 % (budget 0.5 %) and the last packet -0.037 % high and +0.112 % low (budget 0.3 %) at typical are met with the lower gm; the packet's growth with the signal (dr3_signal_packet) is the one row missed, and its cause is the boost's duration, not its gm (FC10) |
 | skimming noise 0.08 LSB rms | 0.25 LSB in the high range (a .noise estimate of the skim block, 3.96 fC over T_INT) | the SNR row, 72 dB at 19 nA (stretch 77 dB) | with the architecture's other parts (quantization 0.289, bolometer 0.10, CTIA 0.02, DAC 0.03, comparator 0.03 LSB) the total becomes sqrt(0.289^2 + 0.10^2 + 0.25^2 + 0.02^2 + 0.03^2 + 0.03^2) = 0.40 LSB in place of 0.32, and SNR = 20 log10(4047 / 0.40) = 80.1 dB in place of 82: the row and its stretch still hold with 8 dB and 3 dB to spare. The model (pending) is to confirm it with the .noise figures |
 
@@ -236,9 +236,10 @@ cells show into the same line in a short run at the same corner, the row lines a
 digital nodes with the row driver's delay, and the logic that acts in the frame runs as
 ngspice's own event-driven models, which take back their events when the analog solver
 rejects a step: the pixel's logic (decision latch, packet gate, counter) and the DAC's
-sequencing with its shifter (cells/event/dacseq.spice, each switch gate after the
-delays the transistor sequencing shows at the same corner). The static pins' shifters,
-which do not act in the frame, are their held outputs. Every analog block and switch
+sequencing with its shifter and the complements of INT, HIR and the packet trim
+(cells/event/dacseq.spice, each switch gate after the delays the transistor sequencing
+shows at the same corner). The static pins' shifters, which do not act in the frame,
+are their held outputs. Every analog block and switch
 stays at transistor level, the CTIA, array and comparator extracted. The event models
 pass the counter and latch benches' own vectors (counter_event, declatch_event).
 Each attempt below is a run of conv at typical with the kit's models; the stop is where
@@ -255,7 +256,8 @@ ngspice printed "timestep too small".
 | 7. As 5 with step marks: a source whose corners are breakpoints 2, 4, ... 512 ns after each edge of RST, INT, CMP and XFR (`simulate.step_marks`) | low range 151.5 us, in the DAC's delay chains at a packet's start; in the probed build no comparator device diverged again over 2.5 ms | | kept |
 | 8. As 7 with the DAC's sequencing and its shifter as event-driven logic, gate edges of 1 ns | low range 151.6 us, the BP mirror's enable (XLE onto XLS's drain) turning on within the 2.4 ns step after BPU's edge | 26 s to the stop | no |
 | 9. As 8 with gate edges of 5 ns (the transistor sequencing's are 0.2 to 0.6 ns) | none: both ranges ran to the end, low range 1919 (N 29, L 63), high range 1903 (N 29, L 47) | 81,839 and 81,834 timepoints, 668 and 663 CPU-seconds | yes |
-| 10. As 9 with the ten static pins' shifters as their held outputs, their leakage from a transistor run of one shifter held high and one held low | none: the same codes | 81,769 timepoints and 455 CPU-seconds (low range) | yes: the bench as it stands |
+| 10. As 9 with the ten static pins' shifters as their held outputs, their leakage from a transistor run of one shifter held high and one held low | none: the same codes | 81,769 timepoints and 455 CPU-seconds (low range) | yes |
+| 11. As 10 with marks at 2, 8, 32, 128 and 512 ns in place of nine at 2 to 512 ns, and the step limit at 2 us in place of 0.5 us (each tried alone first at three corners, high range, with the same codes) | none at any corner in either range; the same codes but for 1830 in place of 1829 at slow, low range | 67,304 to 69,412 timepoints and 335 to 349 CPU-seconds a frame | yes: the bench as it stands |
 
 With attempt 9 the same bench ran to the end at slow and fast in both ranges too, 80,930
 to 81,537 timepoints and 556 to 641 CPU-seconds a frame; the codes of every corner are
@@ -270,7 +272,11 @@ without them. The transistor counter bench with marks after each half-clock edge
 829.4 us in place of 454 us and stopped at node scka (dr5_dr6_counter).
 
 Without the static pins' shifters the frame has about 180 PSP devices and costs about
-5.6 ms a timepoint. A switch gate's edge sets no figure of the frame, so the event
+5.8 ms a timepoint.
+
+| failure | cause | fix |
+|---|---|---|
+| With the DAC split into its sequencing and its switches, the packet bench stopped at typical in the high range (97.1 us, node hir; CI run of commit a85d2a3), which it had passed in every run before | The split put the control lines' complements after the delay chains, so the flattened netlist, and with it the trajectory, changed; the stall of section 6 then fell on a packet edge | The sequencing subcircuit holds the complements too, so `dac` flattens to its devices in the order of the single subcircuit it was, and the block benches run as before; the frame takes the complements from the event model | A switch gate's edge sets no figure of the frame, so the event
 model's 5 ns edges change no row; the packet bench and the model's packet runs keep
 the transistor sequencing.
 

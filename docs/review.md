@@ -17,31 +17,31 @@ unless the row says otherwise. A finding whose run has not been made says so.
 | finding | what shows it | result | source | run |
 |---|---|---|---|---|
 | DR1 packet handed back at DAC reset | packet bench: four successive packets against 4 C_DAC x 2 V | -0.140 / -0.375 % (high / low) at typical, -0.048 / -0.358 % at slow, -0.213 / -0.406 % at fast (budget 0.5 %) | extracted | packet, this cut, three corners |
-| DR1 (whole conversion) | conv at typical | the kit's models stop the frame (FC1); on the stand-in the frame ran whole: 29 packets at 10 nA, high range, as many as the counter read | stand-in | make standin, this cut |
+| DR1 (whole conversion) | conv at every corner, both ranges | the frame runs to its end with the kit's models; the DAC took 29 / 29, 28 / 27 and 33 / 32 packets (low / high at typical, slow, fast), each as many as the counter read | extracted | conv, this cut |
 | DR2 1.2 V controls on 3.3 V devices | shifters bench: swing and delay of ls_up, ls_dn and the column driver | 100 % swing at every corner; column driver 2.7 to 4.0 ns | schematic | shifters, CI run of 4d87d6f |
-| DR2 (every shifter at transistor level) | conv | every shifter of the pixel is a transistor cell in the frame; the column drivers are bridges with their cells' measured delay and drive | stand-in | make standin, this cut |
+| DR2 (every shifter at transistor level) | conv | partly shown: the decision's shifter (ls_dn) is a transistor cell in the frame; the packet request's shifter runs inside the DAC's event-driven sequencing with the delays that its transistor run at the same corner shows, the static pins' shifters are their held outputs with their leakage from a transistor run, and the column drivers are bridges with their cells' measured delay and drive; every shifter's swing and delay are shown on the shifters bench at every corner | extracted | conv, this cut |
 | DR3 packet loss, last packet, packet growth | packet bench with the comparator as VOUT's load; the model's DNL at slow | last packet +0.115 / +0.276 % at typical, +0.223 / **+0.476 %** at slow (budget 0.3 %); 19 against 1 nA -0.093 / **-0.147 %** at typical (budget 0.1 %, pending); the model's DNL at slow 0.25 / 0.44 LSB at -20 C and 0.12 / 0.31 LSB at 70 C (row 0.6) | extracted; model | packet, this cut; model |
 | DR4 skimming step | skim_trim on the pixel with the CTIA in the loop, 8 mismatch samples a corner | residual 0.069, 0.167 and 0.125 nA at typical, slow and fast; worst of 24 samples 0.230 nA (limit 0.4); step 0.198 nA at typical | extracted | skim_trim, CI run of 4d87d6f; model_params, this cut |
 | DR5 over-range at the capacitor corner | counter bench with 130 counts; the model's INL at fast | the transistor counter bench stops (pending, 'tool:'); its event-driven model reads 64, 20, 127 and 63 (counter_event); the model's INL at fast 1.00 / 1.67 LSB (high / low, row 4) | test; model | counter_event and model, this cut |
 | DR6 over-range flag lost at the stage-2 clear | counter bench; the model at 21, 30 and 80 nA; the sequencer bench | counter_event reads saturation in both stages; the model reads 21, 30 and 80 nA monotonic with no wrap (tests/test_model.py); logic_tb reads 4011, 5730 and 8177 for them through the sequencer RTL, N saturated at 127 and shifted out before the stage-2 clear; above twice full scale D reads 8128 + L, not the architecture's 8191 (pending, over_range_code) | test; model | pytest; logic_tb, this cut |
 | DR7 CTIA budget | ctia_op: gm and output branch; detnode with the comparator as load | gm 3.43 uS, branch 44.4 nA, gain 82.2 dB at typical; detnode 0.149 / 0.242 mV (high / low) | extracted | ctia_op and detnode, CI run of 4d87d6f |
-| DR8 power count | conv: cell VDDA and VDDD, the logic, 1/256 of the bias block and of the column drivers, each printed | 1.61 uW at 10 nA, high range (cell VDDA 1.589 uW); the kit's models stop the frame | stand-in | make standin, this cut |
+| DR8 power count | conv: cell VDDA and VDDD, the logic, the DAC's sequencing and the static pins' shifters from their transistor runs, 1/256 of the bias block and of the column drivers, each printed | 1.614 uW at 10 nA at typical in both ranges (cell VDDA 1.546 uW); 1.40 to 1.41 uW at slow, 1.87 to 1.88 uW at fast | extracted | conv, this cut |
 | DR9 noise arithmetic | the model's SNR with each noise part, rms code about the mean of seeded frames with q/sqrt(12) added | 76.0 dB at typical, high range (row 72, stretch 77 missed); parts in LSB: quantization 0.289, bolometer 0.101, skimming 0.230, CTIA 0.392, DAC 0.032, each an estimate from .noise | model | model, typical, this cut |
-| DR10 CI time | conv and the stand-in print timepoints and CPU time; the CI run's user time | a whole frame takes 16 to 20 CPU-minutes on the stand-in on a faster machine and 26 to 31 on a slower one, so it runs outside CI (make standin); the packet bench 23 CPU-minutes over its six runs on the faster machine (was about 110), 32 on the slower; the whole CI run 107.3 CPU-minutes and 17.5 minutes on 8 cores (commit 36769af, stand-in in CI); on the slower machine 213.7 CPU-minutes (commit c2eb957, stand-in in CI), then 161.3 CPU-minutes and 23.8 minutes without it (commit d3479e3, whose flow bench failed at once; the flow adds 3.5), against the 180 budget | stand-in; extracted | make standin and packet; .ci/run on a fresh clone of d3479e3 |
-| DR11 VTH during reset | conv's stage-1 decisions at 10 nA; the frame's event times; the sequencer bench | VTH stays on VRST until 4.0 T and RST falls at 3.5 T in the RTL; logic_tb checks RST's fall half a clock before the first stage-1 clock in every frame (0 failures); packets every 8-9 clocks at 10 nA in the stand-in's frame (29 packets, code 1903) | test; stand-in | test_sequencer_frame; logic_tb and make standin, this cut |
+| DR10 CI time | conv prints timepoints and CPU time; the CI run's user time | a whole frame takes 67,304 to 69,412 timepoints and 335 to 349 CPU-seconds at the three corners; the CI run's time is in the README; the packet bench 23 CPU-minutes over its six runs on a faster machine (was about 110), 32 on the slower | extracted | conv, this cut; packet |
+| DR11 VTH during reset | conv's stage-1 decisions at 10 nA; the frame's event times; the sequencer bench | VTH stays on VRST until 4.0 T and RST falls at 3.5 T in the RTL; logic_tb checks RST's fall half a clock before the first stage-1 clock in every frame (0 failures); 29 packets at 10 nA at typical in both ranges in the kit's frame | test; extracted | test_sequencer_frame; logic_tb and conv, this cut |
 
 ## 3. Review of the first cut
 
 | finding | what shows it | result | source | run |
 |---|---|---|---|---|
-| FC1 the timestep stall | tests/test_stall_cases.py; conv with the kit's models | cause found, not cured: the compiled PSP103 has no voltage limiting, a diverged attempt reaches VDS above about 6 V where SWIMPACT multiplies by more than 1, and ngspice 45 restarts every smaller step of an OSDI device from it. The frame stops at typical at 375.4 us (high range) and 139.2 us (low range); the attempts are in the design notes, section 11 | test; extracted | pytest; conv, typical, this cut |
-| FC2 frame cost | conv and the stand-in print timepoints by phase and CPU time | unmet: 59,350 timepoints and 16.8 to 19.7 CPU-minutes a frame at typical, high range, against 10 (was 84.5 on the first cut) | stand-in | make standin, this cut |
+| FC1 the timestep stall | tests/test_stall_cases.py; conv with the kit's models | cause found, and the frame's stalls avoided: the compiled PSP103 has no voltage limiting, a diverged attempt reaches VDS above about 6 V where SWIMPACT multiplies by more than 1, and ngspice 45 restarts every smaller step of an OSDI device from it. A probed build placed the frame's diverged attempts at the comparator's CMPh edges (a 50 ns step after a breakpoint) and in the DAC's delay chains; step marks and the DAC's sequencing as event logic took them out, and every frame runs to its end (design notes, section 11). The transistor counter bench still stops (dr5_dr6_counter) | test; extracted | pytest; conv, this cut |
+| FC2 frame cost | conv prints timepoints by phase and CPU time | met: 335 to 349 CPU-seconds a frame at the three corners (67,304 to 69,412 timepoints) against 600, on the kit's models | extracted | conv, this cut |
 | FC3 counter reads wrong codes | counter bench | not shown with the kit's models (the bench stops, pending); on the scratch copy the transistor counter once read 32 for 64 (a diverged step flipped a latch, pending); the event-driven counter of the frame reads every code of the bench right | test | counter_event, this cut |
 | FC4 two IBIAS models | every deck includes benches/ibias.inc | done | schematic | all benches |
 | FC5 trim without the CTIA's offset | skim_trim on the pixel | residual 0.069 / 0.167 / 0.125 nA at typical / slow / fast, worst of 24 samples 0.230 nA | extracted | skim_trim, CI run of 4d87d6f |
 | FC6 bias settling | bias bench; conv prints VSKP at the frame's start and end | the skimming current settles 11.3 to 11.6 ms after power-up with a column's load (pending); the frame starts from its operating point | schematic | bias, CI run of 4d87d6f |
 | FC7 the CDS load | ctia_loop, packet, detnode and ctia_op load VOUT with the extracted comparator | phase margin 63.9 to 68.2 deg, detnode 0.069 to 0.400 mV at three corners | extracted | CI run of 4d87d6f |
-| FC8 power with boost and slow edges | conv prints power by part at 10 nA; the packet bench the DAC's and boost's charge | 1.61 uW on the stand-in at 10 nA and 1.89 uW at 19 nA (the stand-in stopped at clock 240 there; the rest estimated); boost 8.4 pC and DAC 2.03 pC a packet at typical, high range | stand-in; extracted | make standin; packet, this cut |
+| FC8 power with boost and slow edges | conv prints power by part at 10 nA; the packet bench the DAC's and boost's charge | 1.614 uW at typical at 10 nA on the kit's frame; 1.89 uW at 19 nA on the stand-in of an earlier cut (stopped at clock 240, the rest estimated), not rerun; boost 8.4 pC and DAC 2.03 pC a packet at typical, high range | extracted; stand-in | conv, this cut; make standin; packet |
 | FC9 skimming reference supply | skim_trim with VDDSK 10 mV off VDDA | residual moves by 0.0006 / 0.0002 / 0.0024 nA | extracted | skim_trim, CI run of 4d87d6f |
 | FC10 packet grows with the signal | packet bench, 19 against 1 nA | unmet: -0.093 / -0.147 % at typical; cause found (design notes, section 9); three attempts recorded | extracted | packet, this cut |
 
@@ -51,11 +51,11 @@ unless the row says otherwise. A finding whose run has not been made says so.
 |---|---|---|---|---|
 | DC1 column bias lines carry 30 times the benches' load | the packet rows with the column's load and the column's other pixels taking a packet | not yet shown: the column bench, the lumped gates on every bias line and the held bias of the boost legs are the next step of the pixel's design | | |
 | DC2 VRST carries the parked detectors' current | a bench with the column's summed current on a park line | not yet shown: the park line VPK and its bench come with the column bench | | |
-| DC3 the power row is missed by the design | conv's power by part | shown: 1.61 uW at 10 nA on the stand-in's whole frame; the kit's frame stops and its parts, completed by estimates, read 1.54 uW; pending lists the row as unmet by the design. At 19 nA the stand-in stopped too, at clock 240, and its parts completed by estimates read 1.89 uW; the cut of the CTIA's tail and the shorter boost are not built | stand-in | make standin and conv, this cut |
+| DC3 the power row is missed by the design | conv's power by part | shown: 1.614 uW at 10 nA at typical in both ranges on the kit's whole frame (cell VDDA 1.546 uW); pending lists the row as unmet by the design; the cut of the CTIA's tail and the shorter boost are not built | extracted | conv, this cut |
 | DC4 the benches feed DET from an ideal source | detnode, ctia_loop and packet with the skimming block at its trimmed code | not yet shown: comes with the column bench | | |
 | DC5 the decision-latch bench drives CMP from 1 kOhm | declatch through the row driver and the column's load | not yet shown: comes with the column bench | | |
 | DC6 the record | signoff/pending, this table, time-outs on every simulator run with a test, a rising-edge count with unequal rises and falls, the planted fault's comment | shown: pending quotes each row's run; every simulator and tool run goes through scripts/simulate.py (tests/test_simulate.py kills a hung run), and every transient the scripts write is bounded by a count of accepted timepoints, a cut run failing (tests/test_tran_bounds.py); the wall-clock guard stops only a hung process; tests/test_conversion.py counts three rises against two falls; the fault's comment names the counter's DOUT driver PMOS it copies | test | pytest, this cut |
-| DC7 a lighter frame is allowed and untried | conv at typical, both ranges, to its end or to a recorded stop | shown: the sequencer replayed, the drivers bridged, the logic event-driven; stops at typical 375.4 us (high range) and 139.2 us (low range) with the kit's models; the stand-in's frame ran whole (design notes, section 11) | extracted; stand-in | conv and make standin, this cut |
+| DC7 a lighter frame is allowed and untried | conv at typical, both ranges, to its end or to a recorded stop | shown: the sequencer replayed, the drivers bridged, the pixel's logic and the DAC's sequencing event-driven, step marks after each analog-facing edge; every frame runs to its end at typical, slow and fast in both ranges with the kit's models (design notes, section 11) | extracted | conv, this cut |
 | DC8 figures differ between documents, no datasheet | the datasheet as the one home of the figures | partly shown: the datasheet ("Nyalux datasheet") holds every row at each corner from one CI run, with the pins, power by part and the trim procedure; the README's tables keep the runs they name, older ones among them | extracted; model; stand-in | .ci/run on a fresh clone of 6ebb52f; make standin |
 | DC8 (bench conditions) | README, sections 4 and 6 | stated: VRST, VSAT and VTH each through 1 kOhm with 2 pF; the ramp's k-th step VRST + k x 15.625 mV at (267.5 + k) T | | none: documents only |
 
@@ -64,9 +64,9 @@ unless the row says otherwise. A finding whose run has not been made says so.
 | finding | what shows it | result | source | run |
 |---|---|---|---|---|
 | RV1 a 2 us boost cannot carry a high-range packet | the packet rows with BOOST ended per range | not yet shown: BOOST still lasts to XFR's fall; its end per range comes with the held bias of the boost legs | | |
-| RV2 the power budget did not close | power by part, then the tail proportional to absolute temperature | partly shown: each part of the frame measured (1.61 uW on the stand-in, cell VDDA 1.589 uW); the budget's changes are not built | stand-in | make standin, this cut |
-| RV3 logic as RTL alone leaves the stall sites | the drivers as bridges, a solved start, power from windows where the frame stops | shown: the drivers are bridges with their cells' edges and drive, the frame starts from the kit's operating point, and a stopped frame prints its power completed from the clocks it reached (1.54 uW at typical, high range); it still stops | extracted | conv, this cut |
-| RV4 six frames do not fit the CI budget | the frame, the model and the packet bench within their CPU budgets | frame 19.7 CPU-minutes on the stand-in against 10 (unmet, FC2), so the stand-in's frame is a make target with recorded results (make standin, 26.0 CPU-minutes on a slower machine, this cut); model about 2 CPU-minutes a run against 3 on a faster machine, 2.5 to 3.9 on the slower (unmet at slow, pending budget_model_cost); packet bench 23 over its six runs against 40, 32 on the slower machine | stand-in; model; extracted | this cut; signoff run of commit 6000c82 |
+| RV2 the power budget did not close | power by part, then the tail proportional to absolute temperature | partly shown: each part of the kit's frame measured (1.614 uW, cell VDDA 1.546 uW at typical); the budget's changes are not built | extracted | conv, this cut |
+| RV3 logic as RTL alone leaves the stall sites | the drivers as bridges, a solved start, power from windows where the frame stops | shown: the drivers are bridges with their cells' edges and drive, the frame starts from the kit's operating point, the stall sites left (the comparator's edges, the DAC's delay chains) are taken out by step marks and the DAC's event-driven sequencing, and every frame runs to its end | extracted | conv, this cut |
+| RV4 six frames do not fit the CI budget | the frame, the model and the packet bench within their CPU budgets | frame 335 to 349 CPU-seconds against 600 (the six frames run in CI); model about 2 CPU-minutes a run against 3 on a faster machine, 2.5 to 3.9 on the slower (unmet at slow, pending budget_model_cost); packet bench 23 over its six runs against 40, 32 on the slower machine; the CI run's total is in the README | extracted; model | conv, this cut; signoff run of commit 6000c82 |
 | RV5 the held bias's sample switches kick the lines with the scene | the column bench with the sample switches acting on every stage-1 clock | not yet shown: comes with the held bias | | |
 
 ## 6. Crossed corners
