@@ -88,7 +88,8 @@ stand-in. Single benches are rerun with
 
 **Whole conversion**, `signoff sim signoff/nyalux.toml conv --corner CORNER` on this
 cut with the kit's models (CTIA, array and comparator extracted, the rest schematic;
-the logic that acts in the frame as event-driven models, section 6). Every frame ran to
+the logic that acts in the frame as event-driven models, section 6); the CI run of
+commit fb217a3 printed the same codes, errors, matches and power. Every frame ran to
 its end. Figures are low / high range at 2.5 / 10 nA, against 1983.5 from the transfer
 formula:
 
@@ -116,6 +117,14 @@ the same codes, except 1913 in place of 1919 in the low range at typical and 182
 place of 1830 at slow. The stand-in (`make standin`, scratch models with swimpact = 0)
 signs nothing and is kept as a cross-check; its last recorded frame, at typical in the
 high range on an earlier cut, read 1903 too.
+
+The whole CI run of commit fb217a3 (`.ci/run` on a fresh clone with the shared folder
+beside it and an empty HOME) ended green: caps, cmp and ctia SIGNOFF PASS, nyalux
+SIGNOFF OPEN (only rows listed in `signoff/pending` failed), 289 unit tests passed and
+both planted faults caught. With the six whole frames in it, it took 131.4 CPU-minutes
+(user and system) and 19.0 minutes on 8 cores, against the 180 CPU-minute budget. The
+run of commit a85d2a3 took 149.0 CPU-minutes and failed in the packet bench (design
+notes, section 11).
 
 **Model**, `signoff sim signoff/nyalux.toml model --corner CORNER` on this cut (block
 runs with the CTIA, array and comparator extracted, then the SystemVerilog model in
@@ -290,8 +299,8 @@ lines, `ctia_op`, is DC sweeps alone: it holds VRST at its source and VTH throug
 alone.
 
 The conversion bench `conv` (`scripts/conv.py`) first makes the model's block runs at
-its corner (`scripts/model_params.py`, with the skimming trim of `scripts/skim_trim.py` on
-the pixel's analog path), takes the packet trim that best aligns the joins from the
+its corner (`scripts/model_params.py`, with the skimming trim of `scripts/skim_trim.py`
+on the pixel's analog path), takes the packet trim that best aligns the joins from the
 model, and measures in short transistor runs each column and row driver into its line's
 load, the pixel's logic, and the DAC's sequencing with its shifter (each switch gate's
 delays from PK, its drive, its energy a packet) beside a static pin's shifter held high
@@ -304,23 +313,23 @@ logic that acts in the frame as ngspice's own event-driven models (`cells/event/
 which take back their events when the analog solver rejects a step: the decision latch,
 packet gate and counter, and the DAC's sequencing, whose switch gates follow PK after
 the measured delays with 5 ns edges, with the complements of INT, HIR and the packet
-trim. The static pins' shifters, which do not act in the
-frame, are their held outputs through the same drive. The `counter_event` and
-`declatch_event` benches hold the pixel's logic models to the counter and latch
-benches' own vectors. A source whose corners are breakpoints 2, 8, 32, 128 and 512 ns after
-every edge of RST, INT, CMP and XFR keeps the first steps after an edge short (step
-marks, below). The frame starts from the kit's own operating point, found from a start
-that the same circuit's operating point on the scratch models gives as `.nodeset`. It
-prints code, error_pct, the packets the DAC took, power_uw with each part (cell VDDA,
-cell VDDD, the logic, the DAC's sequencing and the static shifters from their
-transistor runs, 1/256 of the bias block and of the drivers), the model's code and
-match_lsb, its CPU time and its timepoints phase by phase. A frame that stops prints
-where, and its power completed by estimates with the prefix `standin_`. The frame's run
-is bounded by a count, 200,000 accepted timepoints, not by seconds; a frame cut there
-fails as a stop. Every other transient that the scripts write is bounded the same way,
-at about twenty times the accepted timepoints it takes (`stop after` before each
-`tran`), and a run cut there fails; the wall-clock time-out of every simulator run the
-scripts start is only a guard against a hung process (an hour; three for the frame).
+trim. The static pins' shifters, which do not act in the frame, are their held outputs
+through the same drive. The `counter_event` and `declatch_event` benches hold the
+pixel's logic models to the counter and latch benches' own vectors. A source whose
+corners are breakpoints 2, 8, 32, 128 and 512 ns after every edge of RST, INT, CMP and
+XFR keeps the first steps after an edge short (step marks, below). The frame starts from
+the kit's own operating point, found from a start that the same circuit's operating
+point on the scratch models gives as `.nodeset`. It prints code, error_pct, the packets
+the DAC took, power_uw with each part (cell VDDA, cell VDDD, the logic, the DAC's
+sequencing and the static shifters from their transistor runs, 1/256 of the bias block
+and of the drivers), the model's code and match_lsb, its CPU time and its timepoints
+phase by phase. A frame that stops prints where, and its power completed by estimates
+with the prefix `standin_`. The frame's run is bounded by a count, 200,000 accepted
+timepoints, not by seconds; a frame cut there fails as a stop. Every other transient
+that the scripts write is bounded the same way, at about twenty times the accepted
+timepoints it takes (`stop after` before each `tran`), and a run cut there fails; the
+wall-clock time-out of every simulator run the scripts start is only a guard against a
+hung process (an hour; three for the frame).
 
 The model bench `model` (`scripts/model.py`) makes the same block runs, then runs the
 model (`model/nyalux_model.sv`, `model/model_bench.sv`) for inl_lsb, dnl_lsb from the full
@@ -331,19 +340,19 @@ unit tests in `tests/`.
 limiting, so a Newton attempt can land volts off; in thick oxide the diverged attempt
 reaches a VDS of 6 V and more, where the sg13_hv card's impact-ionisation term
 (SWIMPACT) multiplies the drain current by more than one, and the iterate does not come
-back; ngspice 45 then starts every smaller retry of an OSDI device from that iterate,
-so one such attempt ends the run with "timestep too small" (design notes, "The timestep
+back; ngspice 45 then starts every smaller retry of an OSDI device from that iterate, so
+one such attempt ends the run with "timestep too small" (design notes, "The timestep
 stall"). `tests/test_stall_cases.py` keeps the smallest cases (the kit's scan flop, and
-the pixel's counter at power-up, `tests/cases/stall_counter_powerup.sp`). A probed
-build of the model found the frame's diverged attempts at the comparator's CMPh edges
-and in the DAC's delay chains. After a breakpoint ngspice's first step is a tenth of
-the step before it, about 50 ns after a quiet stretch, and a bridge's edge is no
-breakpoint of its own, so one Newton solve took a whole decision. The step marks
+the pixel's counter at power-up, `tests/cases/stall_counter_powerup.sp`). A probed build
+of the model found the frame's diverged attempts at the comparator's CMPh edges and in
+the DAC's delay chains. After a breakpoint ngspice's first step is a tenth of the step
+before it, about 50 ns after a quiet stretch, and a bridge's edge is no breakpoint of
+its own, so one Newton solve took a whole decision. The step marks
 (`simulate.step_marks`) and the DAC's sequencing as event-driven logic took those
-attempts out, and the frame runs to its end at every corner (design notes, "A frame
-that runs"). The logic's energy run carries step marks too. The transistor counter
-bench still stops at its first count (`signoff/pending`, dr5_dr6_counter), with or
-without marks; in the frame the counter runs as its event-driven model.
+attempts out, and the frame runs to its end at every corner (design notes, "A frame that
+runs"). The logic's energy run carries step marks too. The transistor counter bench
+still stops at its first count (`signoff/pending`, dr5_dr6_counter), with or without
+marks; in the frame the counter runs as its event-driven model.
 
 **The stand-in.** `scripts/conv_standin.py` copies the kit's models into `build/`,
 sets swimpact = 0 on every MOS card of the copy and runs the conv bench itself through

@@ -7,11 +7,11 @@ bits), then the held residue is converted by a 64-step single slope (lower 6 bit
 240 samples/s, in two charge ranges.
 
 Sources of the figures. Unless a line names another run, every figure below comes from
-the CI run of commit 6ebb52f (`.ci/run` on a fresh clone: `signoff run` on each
-configuration, the values of each row at each corner as that run printed them). The whole
-conversion's rows (conv_typical, conv_corners, model_match, power) and the power by part
-come from `signoff sim signoff/nyalux.toml conv` at each corner on this cut's circuits,
-with the kit's models. The pixel rows run with the CTIA, the capacitor array and the
+the CI run of commit fb217a3 (`.ci/run` on a fresh clone: `signoff run` on each
+configuration, the values of each row at each corner as that run printed them), which
+printed the same values as the CI run of commit 6ebb52f for every row both measured. The
+power by part comes from the same frames (`signoff sim signoff/nyalux.toml conv` at each
+corner on the same circuits, with the kit's models, printed the same codes). The pixel rows run with the CTIA, the capacitor array and the
 comparator extracted from their layouts (capacitance only) and every other block as its
 schematic netlist; rows marked "drawn" judge one extracted block alone; rows of the
 model come from the real-number model on block runs at the same corner; the stand-in is

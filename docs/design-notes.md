@@ -238,12 +238,11 @@ ngspice's own event-driven models, which take back their events when the analog 
 rejects a step: the pixel's logic (decision latch, packet gate, counter) and the DAC's
 sequencing with its shifter and the complements of INT, HIR and the packet trim
 (cells/event/dacseq.spice, each switch gate after the delays the transistor sequencing
-shows at the same corner). The static pins' shifters, which do not act in the frame,
-are their held outputs. Every analog block and switch
-stays at transistor level, the CTIA, array and comparator extracted. The event models
-pass the counter and latch benches' own vectors (counter_event, declatch_event).
-Each attempt below is a run of conv at typical with the kit's models; the stop is where
-ngspice printed "timestep too small".
+shows at the same corner). The static pins' shifters, which do not act in the frame, are
+their held outputs. Every analog block and switch stays at transistor level, the CTIA,
+array and comparator extracted. The event models pass the counter and latch benches' own
+vectors (counter_event, declatch_event). Each attempt below is a run of conv at typical
+with the kit's models; the stop is where ngspice printed "timestep too small".
 
 | attempt | stop (kit's models) | cost | kept |
 |---|---|---|---|
@@ -271,14 +270,14 @@ wrong decision, but stopped at ss_bcs (186.6 us, node vrst), which it had passed
 without them. The transistor counter bench with marks after each half-clock edge ran to
 829.4 us in place of 454 us and stopped at node scka (dr5_dr6_counter).
 
-Without the static pins' shifters the frame has about 180 PSP devices and costs about
-5.8 ms a timepoint.
+Without the static pins' shifters the frame has about 180 PSP devices and costs 5 to 6 ms
+a timepoint. A switch gate's edge sets no figure of the frame, so the event model's 5 ns
+edges change no row; the packet bench and the model's packet runs keep the transistor
+sequencing.
 
 | failure | cause | fix |
 |---|---|---|
-| With the DAC split into its sequencing and its switches, the packet bench stopped at typical in the high range (97.1 us, node hir; CI run of commit a85d2a3), which it had passed in every run before | The split put the control lines' complements after the delay chains, so the flattened netlist, and with it the trajectory, changed; the stall of section 6 then fell on a packet edge | The sequencing subcircuit holds the complements too, so `dac` flattens to its devices in the order of the single subcircuit it was, and the block benches run as before; the frame takes the complements from the event model | A switch gate's edge sets no figure of the frame, so the event
-model's 5 ns edges change no row; the packet bench and the model's packet runs keep
-the transistor sequencing.
+| With the DAC split into its sequencing and its switches, the packet bench stopped at typical in the high range (97.1 us, node hir; CI run of commit a85d2a3), which it had passed in every run before | The split put the control lines' complements after the delay chains, so the flattened netlist, and with it the trajectory, changed; the stall of section 6 then fell on a packet edge | The sequencing subcircuit holds the complements too, so `dac` flattens to its devices in the order of the single subcircuit it was, and the block benches run as before; the frame takes the complements from the event model |
 
 ## 12. The model's block runs
 

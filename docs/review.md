@@ -27,7 +27,7 @@ unless the row says otherwise. A finding whose run has not been made says so.
 | DR7 CTIA budget | ctia_op: gm and output branch; detnode with the comparator as load | gm 3.43 uS, branch 44.4 nA, gain 82.2 dB at typical; detnode 0.149 / 0.242 mV (high / low) | extracted | ctia_op and detnode, CI run of 4d87d6f |
 | DR8 power count | conv: cell VDDA and VDDD, the logic, the DAC's sequencing and the static pins' shifters from their transistor runs, 1/256 of the bias block and of the column drivers, each printed | 1.614 uW at 10 nA at typical in both ranges (cell VDDA 1.546 uW); 1.40 to 1.41 uW at slow, 1.87 to 1.88 uW at fast | extracted | conv, this cut |
 | DR9 noise arithmetic | the model's SNR with each noise part, rms code about the mean of seeded frames with q/sqrt(12) added | 76.0 dB at typical, high range (row 72, stretch 77 missed); parts in LSB: quantization 0.289, bolometer 0.101, skimming 0.230, CTIA 0.392, DAC 0.032, each an estimate from .noise | model | model, typical, this cut |
-| DR10 CI time | conv prints timepoints and CPU time; the CI run's user time | a whole frame takes 67,304 to 69,412 timepoints and 335 to 349 CPU-seconds at the three corners; the CI run's time is in the README; the packet bench 23 CPU-minutes over its six runs on a faster machine (was about 110), 32 on the slower | extracted | conv, this cut; packet |
+| DR10 CI time | conv prints timepoints and CPU time; the CI run's user time | a whole frame takes 67,304 to 69,412 timepoints and 335 to 349 CPU-seconds at the three corners; the whole CI run 131.4 CPU-minutes and 19.0 minutes on 8 cores with the six frames in it (commit fb217a3), against 180; the packet bench 23 CPU-minutes over its six runs on a faster machine (was about 110), 32 on the slower | extracted | conv, this cut; packet; .ci/run on a fresh clone of fb217a3 |
 | DR11 VTH during reset | conv's stage-1 decisions at 10 nA; the frame's event times; the sequencer bench | VTH stays on VRST until 4.0 T and RST falls at 3.5 T in the RTL; logic_tb checks RST's fall half a clock before the first stage-1 clock in every frame (0 failures); 29 packets at 10 nA at typical in both ranges in the kit's frame | test; extracted | test_sequencer_frame; logic_tb and conv, this cut |
 
 ## 3. Review of the first cut
@@ -66,7 +66,7 @@ unless the row says otherwise. A finding whose run has not been made says so.
 | RV1 a 2 us boost cannot carry a high-range packet | the packet rows with BOOST ended per range | not yet shown: BOOST still lasts to XFR's fall; its end per range comes with the held bias of the boost legs | | |
 | RV2 the power budget did not close | power by part, then the tail proportional to absolute temperature | partly shown: each part of the kit's frame measured (1.614 uW, cell VDDA 1.546 uW at typical); the budget's changes are not built | extracted | conv, this cut |
 | RV3 logic as RTL alone leaves the stall sites | the drivers as bridges, a solved start, power from windows where the frame stops | shown: the drivers are bridges with their cells' edges and drive, the frame starts from the kit's operating point, the stall sites left (the comparator's edges, the DAC's delay chains) are taken out by step marks and the DAC's event-driven sequencing, and every frame runs to its end | extracted | conv, this cut |
-| RV4 six frames do not fit the CI budget | the frame, the model and the packet bench within their CPU budgets | frame 335 to 349 CPU-seconds against 600 (the six frames run in CI); model about 2 CPU-minutes a run against 3 on a faster machine, 2.5 to 3.9 on the slower (unmet at slow, pending budget_model_cost); packet bench 23 over its six runs against 40, 32 on the slower machine; the CI run's total is in the README | extracted; model | conv, this cut; signoff run of commit 6000c82 |
+| RV4 six frames do not fit the CI budget | the frame, the model and the packet bench within their CPU budgets | frame 335 to 349 CPU-seconds against 600 (the six frames run in CI); model about 2 CPU-minutes a run against 3 on a faster machine, 2.5 to 3.9 on the slower (unmet at slow, pending budget_model_cost); packet bench 23 over its six runs against 40, 32 on the slower machine; the whole CI run 131.4 CPU-minutes with the six frames (commit fb217a3) | extracted; model | conv, this cut; signoff run of commit 6000c82 |
 | RV5 the held bias's sample switches kick the lines with the scene | the column bench with the sample switches acting on every stage-1 clock | not yet shown: comes with the held bias | | |
 
 ## 6. Crossed corners
