@@ -51,12 +51,10 @@ docs/layout_%.png: $(BUILD)/gds/%.gds scripts/layout_png.py
 conv: deps all
 	$(SIGNOFF) sim signoff/nyalux.toml conv --corner typical --at hirange=1
 
-# Stand-in for the whole conversion while ngspice cannot finish a frame with the
-# kit's models: the conv bench itself, through signoff sim, on a scratch copy of the
-# models with impact ionisation off. It signs nothing (scripts/conv_standin.py says
-# why). Both are outside CI, whose budget a frame of 17 to 35 CPU-minutes does not
-# fit. standin: one whole frame at typical, high range, recorded in the README;
-# standin-all: every corner and range.
+# Stand-in, a cross-check of the whole conversion outside CI: the conv bench itself,
+# through signoff sim, on a scratch copy of the models with impact ionisation off.
+# It signs nothing (scripts/conv_standin.py says why). standin: one whole frame at
+# typical, high range; standin-all: every corner and range.
 standin: deps all layout
 	$(PYTHON) scripts/conv_standin.py --corner typical --hirange 1 --out $(BUILD)/standin
 

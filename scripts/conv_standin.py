@@ -2,7 +2,7 @@
 # ============================================================================
 # conv_standin.py  The whole conversion on a scratch copy of the models
 # ============================================================================
-"""Stand-in for the conv bench while ngspice cannot finish a whole frame with the
+"""The conv bench on scratch models, a cross-check of the frame that runs on the
 kit's models. It SIGNS NOTHING: every figure it prints starts with `standin_`,
 and no row of signoff reads it.
 
